@@ -5,15 +5,9 @@ CONFIG  := signoff/hacstep.toml
 SIGNOFF ?= signoff
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all cells rtl tables typ corners mc layout trim model logic datasheet test clean
+.PHONY: all rtl tables typ corners mc layout trim model logic datasheet test clean
 
 all: typ
-
-# The three stages' netlists, written from their generators (the unit arrays are separate instances).
-cells:
-	python3 scripts/gen_stage1.py
-	python3 scripts/gen_stage2.py
-	python3 scripts/gen_stage3.py
 
 # The decoder's RTL as the benches run it: d_cosim (Icarus) and the static levels of one code.
 rtl: build/rtl/hacstep_decoder_cosim.vvp build/rtl/hacstep_decoder_levels.vvp

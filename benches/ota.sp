@@ -31,7 +31,8 @@ vcmi vcmi 0 0.25
 vpa  pa   0 {vdd}
 vpb  pb   0 0
 xb vdd 0 iref vbp vbpc vbnc vbn vbcm hacstep_bias
-xo vdda 0 inp inn lop lon cmfb vbp vbpc vbnc vbn hacstep_ota
+* reset off (rs low, rsb high): the amplify phase
+xo vdda 0 inp inn lop lon cmfb 0 vdda vbp vbpc vbnc vbn hacstep_ota
 xc vdd 0 outp outn cmfb vcm vbcm pa pb hacstep_cmfb
 * feedback network and load (each side): worst loop by default; the lightest loops are the same
 * deck with cf/csum/cl changed (stage 1 code 0: 0.75p/2.375p/0.84p, beta 0.24; stage 3 code 0:

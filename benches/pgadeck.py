@@ -177,7 +177,7 @@ def pga():
 STAGES = ("hacstep_stage1", "hacstep_stage2", "hacstep_stage3")
 # the stages amplify on these static phases: p2 high for stages 1 and 3, p1 high for stage 2
 AMPLIFYING = {"p2": (1, 3), "p1": (2,)}
-OTA_PORTS = "vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn".split()
+OTA_PORTS = "vdd vss inp inn outp outn cmfb rs rsb vbp vbpc vbnc vbn".split()
 
 
 def enables(code, trim=16):

@@ -19,7 +19,10 @@
 * Currents (tt): tail 115 (123 seen), upper sources 2 x 60 (20 fixed + 40 controlled), control
 * branch 20, boosters 2 x 10, second stage 2 x 90 (98 seen) -> ~476 uA, 0.57 mW at 1.2 V seen at tt
 * (budget 0.6 mW).
-.subckt hacstep_ota vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn
+* Reset (rs high, rsb low: the stage's sampling phase): a TG across o1a-o1b. With the stage's
+* output short it clears the differential state of the first-stage outputs and of Cc, so no trace
+* of the previous sample is left when the loop closes.
+.subckt hacstep_ota vdd vss inp inn outp outn cmfb rs rsb vbp vbpc vbnc vbn
 * --- first stage -------------------------------------------------------------------------
 * tail: 115 uA at the vbp density (1 uA/um, L 0.5; 123 uA seen at tt, its VDS 0.46 V against the
 * reference's 0.25 V); 23 fingers, not 24, centre the output CM error over corners (-6..+3 mV);
@@ -78,4 +81,10 @@ xRza  o1a za vss rppd w=1u l=5.5u
 xRzb  o1b zb vss rppd w=1u l=5.5u
 xCca  za outp cap_cmim w=31.5u l=31.5u
 xCcb  zb outn cap_cmim w=31.5u l=31.5u
+* --- reset of the first-stage outputs in the sampling phase -------------------------------
+* TG o1a-o1b (NMOS L 0.5 um, PMOS L 0.25 um, as the stages' TGs; o1 sits at 0.42-0.57 V, in the
+* dead band of short devices at ss_cold): W 10 um, ~1.9 kOhm worst at ss_cold; with Cc 1.5 pF and
+* Rz in series the differential state decays with tau ~ 5 ns, ~19 tau in the 97.5 ns phase
+xMra  o1a rs  o1b vss sg13_lv_nmos w=10u l=0.5u ng=2
+xMrb  o1a rsb o1b vdd sg13_lv_pmos w=10u l=0.25u ng=2
 .ends hacstep_ota

@@ -4,6 +4,7 @@
 *   hacstep_inv    inverter;  hacstep_nand2  two-input NAND
 *   hacstep_drv    per-group switch driver (one for both sides of a group)
 *   hacstep_phbuf  phase buffer: a phase and its complement, on vdd
+*   hacstep_grp    one enable group's switches and driver, both sides (the stages' repeated group)
 *   hacstep_cu2x8, hacstep_cu3x8, hacstep_cu3x8f, hacstep_cu2x8f: 8-unit cells
 *   hacstep_ctq, hacstep_ctp: series quad / pair of the small trim unit Ct
 * Switch choice (ss, -20 C, 1.08 V; Ron of W = 1 um, 10 mV across, gates at the rails, measured
@@ -71,6 +72,21 @@ xbi gv   gvb    vdd vss hacstep_inv   wn={wn}   wp={wp}
 xi1 a  yb vdd vss hacstep_inv wn={wn/2} wp={wp/2}
 xi2 yb y  vdd vss hacstep_inv wn={wn}   wp={wp}
 .ends hacstep_phbuf
+
+* ---- one enable group: its driver and the two TGs of each side ----
+* The repeated group of every stage (and of the trim bits). bp/bn: the group's bottom-plate nets of
+* side p and side n; ip/in: what the plates take while gi is high (the stage input for a unit group,
+* the stage output for a trim bit); vcm: what they take while gv is high; en: the group's enable;
+* ph/othb: the phase that connects the plates to ip/in, and the complement of the other phase (unit
+* group: ps, pab; trim bit: pa, psb). Sizes are the instance's: wi/ngi the TGs to ip/in, wv/ngv the
+* TGs to vcm, wn/wp the driver's output inverters.
+.subckt hacstep_grp bp bn ip in vcm en ph othb vdd vss wi=1u ngi=1 wv=1u ngv=1 wn=0.3u wp=0.6u
+xd  ph othb en gi gib gv gvb vdd vss hacstep_drv wn={wn} wp={wp}
+xip bp ip  gi gib vdd vss hacstep_tg w={wi} ng={ngi}
+xvp bp vcm gv gvb vdd vss hacstep_tg w={wv} ng={ngv}
+xin bn in  gi gib vdd vss hacstep_tg w={wi} ng={ngi}
+xvn bn vcm gv gvb vdd vss hacstep_tg w={wv} ng={ngv}
+.ends hacstep_grp
 
 * ---- 8-unit cells ----
 * Cu3 = 5 fF: 1.775 um square, 1.5 fF/um2 x 3.151 um2 + 40 aF/um x 7.1 um = 5.01 fF
