@@ -13,6 +13,12 @@ total, all differential, referred to the PGA's input through the ideal gains of 
   stage (its OTA, CMFB, bias and switches in the amplify network), integrated from 10 kHz to
   10 GHz, as the next stage or the ADC samples it at the end of the phase.
 Figures: ktc1_uv, ota1_uv, ktc2_uv, ota2_uv, ktc3_uv, ota3_uv, input_uv (root sum of squares).
+At the typical corner the bench also prints, beside each stage's OTA term, the shares of that
+stage's amplify-phase output noise (power, in %) made by its OTA's input pair, fold sinks (with their
+degeneration resistors), upper sources, second stage (NMOS and PMOS loads), Rz (rppd), the rest of the
+OTA (cascodes, boosters, CM control) and everything outside the OTA (CMFB, switches, bias): from
+ngspice's per-source summary of the integrated noise (pts_per_summary 1), whose entries are rms volts
+a source. The Rz and degeneration lines show that the kit's rppd makes thermal noise in .noise.
 Not in the estimate: the ADC's own kT/C, and noise folded by the switching beyond the sampled
 total of each phase.
 """
@@ -52,6 +58,36 @@ def held(name, phase, early, analyses):
     return pgadeck.simulate(name, deck)
 
 
+# the OTA's devices by their share group (instance names in cells/hacstep_ota.sp)
+GROUPS = {"input pair": ("xmia", "xmib"), "fold sinks": ("xmna", "xmnb", "xrsa", "xrsb"),
+          "upper sources": ("xmpxa", "xmpxb"), "second stage": ("xm2a", "xm2b", "xmp2a", "xmp2b"),
+          "Rz": ("xrza", "xrzb")}
+SOURCE = re.compile(r"(?m)^onoise_total_n\.([\w.]+?)\.(?:n?sg13_lv_[np]mos|nr1)[_ ][^=\n]+= (\S+)$")
+
+
+def corner():
+    """The corner's name: the first word of the sign-off header's first line ('* tt temp=85')."""
+    with open(os.environ["SIGNOFF_HEADER"]) as header:
+        return header.readline().lstrip("* ").split()[0]
+
+
+def shares(text, k):
+    """{group: % of the output noise power} for stage k from one per-source summary."""
+    power = {}
+    for name, value in SOURCE.findall(text):
+        power[name] = power.get(name, 0.0) + float(value) ** 2
+    total = sum(power.values())
+    if not total:
+        raise RuntimeError(f"stage {k}: no per-source noise summary printed")
+    ota = f"xdut.xs{k}.xota."
+    found, inside = {}, sum(v for n, v in power.items() if n.startswith(ota))
+    for group, names in GROUPS.items():
+        found[group] = sum(v for n, v in power.items() if n.startswith(ota) and n[len(ota):] in names)
+    found["rest of the OTA"] = inside - sum(found.values())
+    found["outside the OTA"] = total - inside
+    return {group: 100 * v / total for group, v in found.items()}
+
+
 def outputs(k):
     return {1: ("xdut.o1p", "xdut.o1n"), 2: ("xdut.o2p", "xdut.o2n"), 3: ("outp", "outn")}[k]
 
@@ -59,7 +95,8 @@ def outputs(k):
 def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     kt = K * (temp + 273.15)
-    c_node, c_f, ota = {}, {}, {}
+    c_node, c_f, ota, share = {}, {}, {}, {}
+    summary = corner() == "tt"
     for phase, stages in pgadeck.AMPLIFYING.items():
         # amplify phase: Cf of each stage, then the .noise of each stage's output
         lines = []
@@ -67,7 +104,10 @@ def main():
             p, n = outputs(k)
             lines += [f"alterparam inz_{k}=1", "reset", f"ac lin 1 {F_C:g} {F_C:g}",
                       f"let zt = abs(v({p}) - v({n}))", f'echo "zt_{k} = $&zt"', f"alterparam inz_{k}=0", "reset",
-                      f"noise v({p},{n}) vnz dec 20 10k 10g", "let on = onoise_total", f'echo "onoise_{k} = $&on"']
+                      f"noise v({p},{n}) vnz dec 20 10k 10g" + (" 1" if summary else ""), "let on = onoise_total",
+                      f'echo "onoise_{k} = $&on"']
+            if summary:
+                lines += [f"echo shares_{k}_begin", "print all", f"echo shares_{k}_end"]
         out = held(f"amplify_{phase}", phase, True, lines)
         for k in stages:
             zt = pgadeck.values(out, f"zt_{k}")
@@ -76,6 +116,11 @@ def main():
                 raise RuntimeError(f"stage {k}: no transfer or noise printed")
             c_f[k] = 2 / (2 * math.pi * F_C * zt[0])
             ota[k] = on[0] ** 2
+            if summary:
+                block = re.search(rf"(?s)^shares_{k}_begin$(.*?)^shares_{k}_end$", out, re.M)
+                if not block:
+                    raise RuntimeError(f"stage {k}: no noise summary between its markers")
+                share[k] = shares(block[1], k)
         # the instant the summing-node switch opens: sampling phase held, its early copy low
         sampling = {"p1": "p2", "p2": "p1"}[phase]
         lines = []
@@ -101,6 +146,9 @@ def main():
               f"output noise of the amplify phase {math.sqrt(ota[k]) * 1e6:.1f} uV rms")
         print(f"ktc{k}_uv = {math.sqrt(ktc) * 1e6:.2f}")
         print(f"ota{k}_uv = {math.sqrt(amp) * 1e6:.2f}")
+        if k in share:
+            print(f"  stage {k} OTA term, shares of its output noise power: "
+                  + ", ".join(f"{group} {pct:.1f} %" for group, pct in share[k].items()))
     print(f"input_uv = {math.sqrt(total) * 1e6:.2f}")
     return 0
 

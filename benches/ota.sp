@@ -1,9 +1,16 @@
 Hacstep OTA bench: hacstep_ota in its worst loop (stage 2, code 511), with hacstep_bias and hacstep_cmfb
 * Network (each side): Cf 0.64 pF from the output to the opposite summing node, Cs + Cp 1.0 pF from
-* the summing node to vcm, load 1.06 pF (Cs3 0.96 pF + 0.1 pF wiring) plus the CMFB's own sense caps:
-* ~1.55 pF a side with Cf (1 - beta); beta ~0.39. The CMFB sits in its amplify phase (pa high).
+* the summing node to vcm, load 1.36 pF (Cs3 0.96 pF + 0.1 pF wiring + 0.3 pF for the drawn stage-3
+* array's routes, design review DR-10, until its extraction gives the number) plus the CMFB's own
+* sense caps: ~1.85 pF a side with Cf (1 - beta); beta ~0.39. The CMFB sits in its amplify phase.
 * DC: the summing nodes get vcmi + or - vod/2 and cmfb gets outCM - vcm + vbcm (the SC CMFB's
-* steady state) from ideal sources through 1e12 H: DC-correct, open at every analysed frequency.
+* steady state) from ideal sources through 1 MOhm (fourth round). The first cut's 1e12 H paths
+* were DC-correct, but at ss_cold the operating point's Newton steps failed on them and the
+* pseudo-transient fallback could not move a 1e12 H inductor ("Transient op failed, timestep too
+* small" under the sign-off, build/ota4/sig_ota_ss_cold); 1 GOhm converged but the input pair's
+* gate leakage (~60 pA) then lifted the summing nodes by 61 mV at tt. 1 MOhm: leakage x 1 MOhm < 0.1 mV,
+* and against the 1 pF nodes its corner is ~0.2 MHz, two decades under every crossover read here;
+* the two-injection loop solution below counts it as part of the network.
 * Loop gains: two-injection break (series V, shunt I) solved for the forward gain A, the
 * source impedance Zx and the load Zy; T = -A / (1 + Zx/Zy) (checked against a toy loop with an
 * analytic answer). Differential loop broken at the OTA inputs (antiphase). Common-mode loop (third
@@ -36,8 +43,8 @@ xo vdda 0 inp inn lop lon cmfb 0 vdda vbp vbpc vbnc vbn hacstep_ota
 xc vdd 0 outp outn cmfb vcm vbcm pa pb hacstep_cmfb
 * feedback network and load (each side): worst loop by default; the lightest loops are the same
 * deck with cf/csum/cl changed (stage 1 code 0: 0.75p/2.375p/0.84p, beta 0.24; stage 3 code 0:
-* 0.475p/0.964p/1.2p, beta 0.33, ADC 1 pF + 0.2 pF wiring)
-.param cf=0.64p csum=1.0p cl=1.06p
+* 0.475p/0.964p/1.2p, beta 0.33, ADC 1 pF + 0.2 pF wiring; the first cut's worst loop: cl 1.06p)
+.param cf=0.64p csum=1.0p cl=1.36p
 cfp outp sn {cf}
 cfn outn sp {cf}
 csn sn vcm {csum}
@@ -47,10 +54,10 @@ cln outn 0 {cl}
 * DC only: summing nodes and cmfb
 edn dcn 0 vol='v(vcmi)+(v(outp)-v(outn))/2'
 edp dcp 0 vol='v(vcmi)-(v(outp)-v(outn))/2'
-ldn dcn sn 1e12
-ldp dcp sp 1e12
+rdn dcn sn 1e6
+rdp dcp sp 1e6
 ecm dcc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbcm)'
-lcm dcc cmfb 1e12
+rcm dcc cmfb 1e6
 * injections: differential at the OTA inputs (antiphase), common mode at the OTA outputs (in phase)
 vin inn sn dc 0 ac 0
 vip inp sp dc 0 ac 0

@@ -1,12 +1,20 @@
 * hacstep_bias: bias generator of Hacstep (IHP SG13G2, sg13_lv devices)
 * 10 uA flows INTO iref. Outputs are gate lines only (three OTAs, three CMFBs).
-*   vbn  : NMOS current-source gate (L = 1 um devices at 1.25 uA/um)
+*   vbn  : NMOS current-source gate (L = 1 um devices at 1.25 uA/um, each finger with 0.1 V of
+*          rppd source degeneration: 10 kOhm at 10 uA, W 1 um L 37 um per 8 um finger)
 *   vbnc : NMOS cascode gate, puts the NMOS sources ~0.2 V above vss (low-voltage cascode)
 *   vbp  : PMOS current-source gate (L = 0.5 um devices at 1 uA/um)
-*   vbpc : PMOS cascode gate, puts the PMOS sources ~0.25 V below vdd
+*   vbpc : PMOS cascode gate, puts the OTA's upper sources 0.27 (ss_cold) .. 0.4 V below vdd
 *   vbcm : nominal CMFB control voltage = VGS of an NMOS at 5 uA/um, L = 1 um, the density of
 *          the OTA's CM control device xMctl at its nominal 20 uA; kept off vbn so that the
 *          switched refresh caps of the CMFBs do not kick the current-source line.
+* rppd vmax warning ("V(i1,c) voltage is greater than specified by vmax", here and in the OTA):
+* harmless. The kit's rppd is R3-CMC (r3_cmc.osdi); in libs.tech/verilog-a/r3_cmc/r3_cmc.va vmax
+* (default 9.9e9 V, not set by the kit's card) appears only in a $warning (lines 688-696), in no
+* equation of the value or of the noise. It fires only for |V(terminal, body)| > 9.9e9 V, i.e. at
+* iterates of the operating point's first Newton attempt (every warning in the OTA bench's logs
+* comes before ngspice's gmin stepping starts; build/ota4/sig_ota_all); a lone rppd at 0.6 V
+* gives none (build/ota4/rv.sp). The rppd's thermal noise is in .noise (benches/noise.py shares).
 * Supply current: iref 10 + vbp 10 + booster 5 + vbpc 5 + vbnc 5 + vbcm 10 = 45 uA -> 54 uW at 1.2 V
 * (budget 70).
 .subckt hacstep_bias vdd vss iref vbp vbpc vbnc vbn vbcm
@@ -19,12 +27,18 @@
 * density; the other references are wide-swing (low-voltage cascode) diodes whose copies work at
 * VDS ~0.2 V (set by vbnc / vbpc).
 * --- NMOS reference: iref into the plain diode xMn0; vbn is its gate (= the iref node) --------
+* Fourth round (noise): every vbn device carries 0.1 V of rppd in its source (xRs0 here, the
+* OTA's sinks at the same current per width of resistor), so the OTA's fold sinks are degenerated
+* (their noise ~1/2) and still copy iref at every resistor corner. Their drains sit 0.05 V above
+* the booster's VGS; xMn0's VDS is its own VGS, 0.05 V less: -1 % of DIBL, taken by the CMFB.
 * Its VDS is its own VGS at 1.25 uA/um. The OTA's sinks sit at the same VDS (their drains are held
 * at the VGS of a booster of the same density, see hacstep_ota), so they copy iref exactly at every
 * corner; a 0.2 V cascoded reference read 8% low (ss_cold) against them (DIBL).
-xMn0  iref iref vss vss sg13_lv_nmos w=8u l=1u
+xMn0  iref iref s0 vss sg13_lv_nmos w=8u l=1u
+* 10 kOhm: 0.1 V at 10 uA
+xRs0  s0 vss vss rppd w=1u l=37u
 * start-up: if the loop vbnc <-> vbp is dead, iref rises and xMsu lifts vbnc; off in operation
-* (iref ~0.3 V < vbnc + VTH)
+* (iref 0.37-0.48 V over corners < vbnc + VTH; 1e-11 A or less seen in build/ota4/bop.sp)
 xMsu  vdd  iref vbnc vss sg13_lv_nmos w=0.3u l=1u
 * vbn = reference gate through an RC (rppd ~20 kOhm, 1 pF): filters kickback from the OTAs
 xRn   iref vbn vss rppd w=0.5u l=38u
@@ -32,21 +46,28 @@ xCn   vbn vss cap_cmim w=25.8u l=25.8u
 * --- PMOS reference: 10 uA (NMOS mirror, regulated to the reference's VDS) into a wide-swing
 * PMOS diode. xMb1 (same density as xMn0, 5 uA in W 4 um) holds n1 at VGS(1.25 uA/um) = VDS of xMn0,
 * so the vbp line (tail, loads, vbcm) is an exact copy of iref; xMpb1 is its 5 uA load (unit finger)
-xMn1  n1   vbn vss vss sg13_lv_nmos w=8u l=1u
+xMn1  n1   vbn s1 vss sg13_lv_nmos w=8u l=1u
+* its degeneration, as xRs0
+xRs1  s1 vss vss rppd w=1u l=37u
 xMn1c nvbp g1 n1 vss sg13_lv_nmos w=6.6u l=0.3u
-xMb1  g1   n1 vss vss sg13_lv_nmos w=4u l=1u
+xMb1  g1   n1 sb1 vss sg13_lv_nmos w=4u l=1u
+* 20 kOhm at 5 uA: the booster's source at 0.1 V, so n1 = VGS + 0.1 V = the reference's gate
+xRb1  sb1 vss vss rppd w=0.5u l=37u
 xMpb1 g1   vbp vdd vdd sg13_lv_pmos w=5u l=0.5u
 xMp1  p1   nvbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xMp1c nvbp vbpc p1  vdd sg13_lv_pmos w=5u l=0.3u
 xRp   nvbp vbp vss rppd w=0.5u l=38u
 xCp   vdd vbp cap_cmim w=25.8u l=25.8u
-* --- vbpc, self-cascode: xMp2b (gate vbpc, in triode) drops ~0.2 V from vdd, the VSD wanted
-* across the upper sources; xMp2a replicates the OTA's PMOS cascode density (2 uA/um, L 0.3 um),
-* so vbpc = vdd - 0.2 V - VSG(cascode) tracks over corners. 5 uA (cascoded NMOS mirror).
-xMn2  n2   vbn vss vss sg13_lv_nmos w=4u l=1u
+* --- vbpc, self-cascode: xMp2b (gate vbpc, in triode) drops ~0.3 V from vdd (L 2.6 um; 2 um in
+* the first cut, 0.2 V), the VSD of the OTA's low-gm/ID upper sources (VDSAT 0.19-0.23 V);
+* xMp2a replicates the PMOS cascode density (2 uA/um, L 0.3 um),
+* so vbpc = vdd - 0.3 V - VSG(cascode) tracks over corners. 5 uA (cascoded NMOS mirror).
+xMn2  n2   vbn s2 vss sg13_lv_nmos w=4u l=1u
+* half the finger: 20 kOhm at 5 uA
+xRs2  s2 vss vss rppd w=0.5u l=37u
 xMn2c vbpc vbnc n2 vss sg13_lv_nmos w=3.3u l=0.3u
 xMp2a vbpc vbpc sp2 vdd sg13_lv_pmos w=2.5u l=0.3u
-xMp2b sp2  vbpc vdd vdd sg13_lv_pmos w=1u l=2u
+xMp2b sp2  vbpc vdd vdd sg13_lv_pmos w=1u l=2.6u
 * --- vbnc, self-cascode: xMn3b (gate vbnc, in triode) holds ~0.2 V, the VDS wanted across the
 * lower sources; xMn3a replicates the OTA's NMOS cascode density (0.75 uA/um, L 0.5 um). 5 uA.
 xMp3  p3   vbp vdd vdd sg13_lv_pmos w=5u l=0.5u

@@ -1,50 +1,181 @@
-# OTA, bias and CMFB (third round)
+# OTA, bias and CMFB (fourth round), and stage 1
 
-Files: `cells/hacstep_bias.sp`, `cells/hacstep_ota.sp`, `cells/hacstep_cmfb.sp`, bench `benches/ota.sp`.
+Files: `cells/hacstep_bias.sp`, `cells/hacstep_ota.sp`, `cells/hacstep_cmfb.sp` (unchanged this round),
+`cells/hacstep_stage1.sp` (hand-written), bench `benches/ota.sp`, the noise bench's shares
+(`benches/noise.py`), the fault `tests/faults/cut_tail.patch`. Work folder: build/ota4.
 
-## How it works
-- **Bias** (`hacstep_bias`): 10 µA into `iref` feeds a plain NMOS diode (second round; it was a wide-swing
-  reference). Its VDS is its own VGS at 1.25 µA/µm, the same VDS as the OTA's sinks under their boosters.
-  The vbp mirror xMn1 is held at that VDS by its own booster (xMb1, 5 µA). The sinks and the vbp line
-  therefore copy iref at every corner; with the 0.2 V reference the output CM error was +32 mV at ss_cold. `vbn` and `vbp` go out through
-  rppd/cmim RC filters. `vbpc` and `vbnc` come from self-cascode generators whose diodes replicate the OTA's
-  cascodes, so each current source sits at VDS ≈ 0.2 V at every corner. `vbcm` comes from its own wide-swing
-  diode at the density of the OTA's CM control device. Every mirror is cascoded and uses the same unit finger as
-  the OTA. At these current densities an L = 1 µm NMOS carries +18 % at VDS 0.73 V compared with 0.35 V, so VDS
-  matching is what sets the output-CM accuracy.
-- **OTA** (`hacstep_ota`): a PMOS-input folded cascode (tail 115 µA, 123 µA seen at tt, gm1 ≈ 1.2 mS) followed
-  by an NMOS common-source second stage (W 6 µm, L 0.25 µm, ≈ 98 µA a side, gm2 ≈ 1 mS). Miller Cc is 1.49 pF
-  with a 1.5 kΩ rppd Rz.
-  - **Regulated NMOS cascodes (second round)**: the kit's NMOS gm/gds is only 17–26 at these VDS, for any
-    L from 0.5 to 2 µm. A one-transistor booster on each side (xMba/xMbb: W 8 µm, L 1 µm, 10 µA from a vbp
-    PMOS load) drives the cascode gate from fa/fb. It lifts Rout1 about 6× (A0 86–94 dB). fa/fb sit at the
-    booster's VGS at 1.25 µA/µm, 0.22 V (ff_hot) to about 0.37 V (ss_cold).
-  - **Second-stage NMOS at L 0.25 µm**: reverse short-channel VTH gives +50 mV of VGS against L 0.5. That
-    raises the o1 CM to 0.42–0.57 V, which holds the booster VGS plus the cascode VDSAT. A2 drops from about 20
-    to about 18.
-- **First-stage common mode (review case)**: the output CMFB acts on the *first* stage. `cmfb` drives the cascoded
-  NMOS `xMctl`. Its current is mirrored 2:1 by PMOS into the folded cascode's upper sources (40 of 60 µA a side
-  are controlled), which gives the inversion that the two stages need. The one CM loop therefore sets o1's CM at
-  the VGS where the second-stage NMOS carry their PMOS loads' current. It needs no second reference and is
-  compensated by the same Miller caps. A current error of 1 % between the upper and lower sources moves `cmfb`,
-  and so the output CM, by ≈ 2 mV.
-- **CMFB** (`hacstep_cmfb`, third round): 100 fF sense caps, 100 fF refresh caps (50 fF before), and a
-  150 fF divider cap from `cmfb` to vss (new). The refresh caps are charged to vcm/vbcm while `pa` (the
-  stage's amplify phase) is high and are put across outputs/cmfb while `pb` (sampling) is high.
-  - **Switches (third round)**: all at L 0.13 µm. The output-side TGs are 0.5/0.5 µm; the vbcm/cmfb-side
-    NMOS are 0.3 µm. The first cut's NMOS on the cmfb side (W 1, L 0.5) injected enough channel charge onto
-    Cr and `cmfb` to hold the output CM +32 mV high at tt (ideal-switch CMFB: −1.7 mV).
-  - **Divider cap**: it lowers the CM sense gain from ≈ 0.7 to ≈ 0.5. The whole CM loop then crosses at
-    26–34 MHz instead of 32–45 MHz, with about 7° more margin at ff.
-  - **DC path: none (tried and removed)**. An NMOS at VGS = 0 (W 0.15 µm, L 2 µm) from `cmfb` to `vbcm`
-    let stage 3 converge without `.ic` at tt, ss_cold and ff_hot (dynamic gmin, no transient OP). But it is
-    3.3 GΩ at tt and only 31 MΩ at ff_hot (`leak.sp`). That outweighs the static benches' 1 GΩ DC law: in
-    the ff_hot loops run, stage 3 at code 0 came out dead (differential |T| = 0.23 at 10 kHz). It also
-    moved the ff_hot read CM by −2.6 mV. The benches keep their `.ic`. A DC path that does not fight the
-    benches' law, or a change of that law, is for the lead to choose.
-  - Complements come from the cell's own inverters. Port list unchanged.
+## What changed this round (issue 6, part A, items 1, 3, 4, 6)
+- **Noise.** The first cut's fold sinks and upper sources ran at about the input pair's gm/ID and
+  together added 1.7 times the pair's noise power; the second stage and Rz added about a third of
+  the OTA's output noise. Shares of the OTA's output noise power in the worst-loop network, tt 85 C
+  (build/ota4, `t.sh`/`grp.py`, ngspice's per-source noise summary):
 
-## Is the common-mode loop positive? (third round: no; the readings were the break)
+  | | input pair | fold sinks | upper sources | second stage | Rz | rest | output noise |
+  |---|---|---|---|---|---|---|---|
+  | first cut | 26 % | 24 % | 20 % | 19 % | 7 % | 4 % | 312 µV |
+  | this round (load 1.06 pF) | 30 % | 13 % | 16 % | 23 % | 14 % | 4 % | 221 µV (tt 27 C) / 233 µV (85 C) |
+
+  The means, in the order they paid:
+  - **Fold sinks degenerated** by 0.1 V of rppd (W 17 µm, L 37 µm a sink: the vbn reference's
+    10 kΩ, seventeen times wide). The bias generator's vbn reference and every vbn copy carry the
+    same 0.1 V, so the sinks still copy iref at every resistor corner. Their device noise falls by
+    (1 + gm·R)² and the resistor adds 4kT/R; net, about half.
+  - **Upper sources** are one device a side on vctl at 3.3 µA/µm (gm/ID ≈ 9, VDSAT 0.19–0.23 V).
+    The first cut had 20 µA on vbp plus 40 µA on vctl, both at gm/ID 14. A fixed 8 µA into the vctl
+    diode (xMfx, a degenerated vbn copy) replaces the fixed part, so 2/3 of the upper current stays
+    controlled. vbpc comes down by about 0.1 V (xMp2b L 2 → 2.6 µm in the bias) to give them 0.27 V
+    (ss_cold) to 0.4 V (ff).
+  - **Boosters' common source on 2.5 kΩ** (50 mV, a common-mode node, so it costs no differential
+    gain and adds no differential noise). It lifts fa/fb to give the degenerated sinks their VDSAT.
+  - **Second-stage NMOS at L 0.13 µm, W 12 µm** (was L 0.25, W 6). gm/ID rises from 10 to 13.5, so
+    the PMOS loads' noise is a smaller share and p2 rises. Thanks to the reverse short-channel VTH,
+    o1 stays where the first cut had it (0.52 V at tt, was 0.50 V) although gm/ID rose; the
+    degeneration needs that headroom. At L 0.13 and W 4 µm, o1 was 0.11 V higher.
+  - **First stage 1.43× the first cut's current** (tail 176 µA, pair 88 µA each), **Cc 2.53 pF**
+    (1.7×). gm1/Cc, and so the GBW, falls to about 0.84×. The margin rose from 54° to 81° at
+    ff_cold (PGA loops), so the speed goes into margin, and settling holds (below).
+  - **Stage 1: the same cell at s = 2** (every width, finger count, current, Cc area and resistor
+    width doubled; no m). It also gets a **1.5 pF differential cmim across its outputs**, which
+    lowers the second stage's and Rz's ~kT/C_L share, and a **64 µm Cf-to-output TG** (was
+    36 µm). That TG's channel noise was 9 % of the stage's output noise.
+- **Noise bench shares** (`benches/noise.py`). At tt it prints, beside each stage's OTA term, the
+  shares of that stage's output noise power. The groups are: input pair; fold sinks with their
+  degeneration; upper sources; second stage; Rz; the rest of the OTA; and everything outside the OTA
+  (CMFB, switches, bias, the next stage's input switches). They come from ngspice's per-source
+  summary (`noise ... 1`), whose entries are rms volts a source. The device-level entries of the
+  OSDI devices are not noise figures (they read about 1e10 × a source's) and are skipped.
+- **rppd makes noise**: in the summary, the two Rz together are 6–11 % of a stage's output noise
+  power. The sinks' degeneration resistors make most of the fold sinks' share (each 4.7 % against
+  the sink device's 2.0 % in stage 1, tt 85 C). The "body thermal noise" entries of `nr1` are nonzero, as the
+  signoff notes asked to check.
+- **OTA bench at ss_cold** (`benches/ota.sp`). The DC laws on the summing nodes and on cmfb now go
+  through 1 MΩ, not 1e12 H. With the inductors, the sign-off's operating point failed at ss_cold
+  (Newton first, then the pseudo-transient fallback: "Transient op failed, timestep too small",
+  build/ota4/sig_ota_ss_cold). 1 GΩ converged, but the pair's gate leakage then lifted the summing
+  nodes by 61 mV at tt (build/ota4/bn6x). With 1 MΩ, every corner and all 40 mismatch samples read.
+  The bench's load is now 1.36 pF a side: the first cut's 1.06 pF plus DR-10's 0.3 pF for the drawn
+  stage-3 array, **the load the OTA is frozen on** until the extraction gives the number.
+- **rppd vmax warning.** The kit's rppd is the R3-CMC model (osdi/r3_cmc.osdi). In
+  libs.tech/verilog-a/r3_cmc/r3_cmc.va, `vmax` (default 9.9e9 V; the kit's model card does not set
+  it) appears only in a `$warning` in evaluateStatic (lines 688–696). It is in no equation, so the
+  resistor's value and noise do not depend on it. The warning can only fire when
+  |V(terminal, body)| > 9.9e9 V, which no converged point has. It comes from Newton iterates during
+  the operating-point search. In the OTA bench's logs at all five corners (build/ota4/sig_ota_all)
+  every warning comes before ngspice's "Starting dynamic gmin stepping", in the first, failed
+  Newton attempt. The failed ss_cold run warned for every rppd, including the sinks' resistors at
+  0.1 V. A single rppd at 0.6 V (build/ota4/rv.sp) does not warn. Harmless; the cells say so.
+- **Reset TG across o1a–o1b** (the lead's, kept at 10 µm). With Cc at 2.53 pF, the differential
+  charge of Cc discharges through the TG (≈1.9 kΩ at ss_cold), 2 Rz (3 kΩ) and the stage's output
+  short. Memory of the previous sample (the settle bench's memory row, limit 0.02 %): 0.0004 % at
+  ff_hot and 0.0014 % at ss_cold. Stage 1's output short is 20 µm (was 2 µm): with s = 2, Cc is 2 × 5.1 pF, and
+  τ ≈ 2.5 pF × 3.4 kΩ = 8.5 ns, about 11 τ in the phase.
+- **Stage 1 by hand** (`cells/hacstep_stage1.sp`): Cu1 = 550 fF (19.1 µm square), stage-1 kT/C
+  66.7 µV at tt and 70.8 µV at ff (was 79.4). 600 fF gave 63.6 and 67.5 µV, but the settling
+  error at ss_cold rose from 0.0246 % to 0.0412 %: the input's sampling τ, (2.5 kΩ + 0.42 kΩ)
+  × C, is in the 5 MS/s run and not in the stretched reference. Every unit is a separate
+  instance. The three enable groups use `hacstep_grp` (ph = ps, othb = pab). The OTA is the shared cell at s = 2, on a continuation line (`+ s=2`), so
+  the instance line still ends in `hacstep_ota` for pgadeck's parser. Switches are 1.5× the first
+  cut's; the wire-load estimates stay in the cell (stage 1 is not drawn). Power at tt: see the
+  figures (budget 3.0 mW).
+
+## How it works (as now in cells/)
+- **Bias** (`hacstep_bias`): 10 µA into `iref` feeds a plain NMOS diode with 0.1 V of rppd in its
+  source (10 kΩ). Every vbn copy (the OTA's sinks, xMfx, and xMn1, xMn2 here) carries the same 0.1 V
+  for the same current per resistor width. The vbp mirror xMn1 is held at the reference's VDS by
+  its own booster, whose source sits at 0.1 V on 20 kΩ. `vbpc` and `vbnc` come from self-cascode
+  generators; xMp2b (L 2.6 µm) now drops about 0.3 V, which the OTA's low-gm/ID upper sources
+  need. `vbcm` comes from its own wide-swing diode at the density of the OTA's CM control device.
+  The start-up device xMsu carries 1e-11 A or less in operation at every corner (build/ota4/bop.sp).
+- **OTA** (`hacstep_ota`, parameter s = 1): PMOS-input folded cascode (tail 176 µA at tt, pair gm/ID
+  19) with degenerated fold sinks and regulated NMOS cascodes (boosters W 8 L 1 at 10 µA, common
+  source on 2.5 kΩ). PMOS cascodes (W 68 L 0.3) sit on low-gm/ID upper sources on vctl. The NMOS CS
+  second stage (W 12 L 0.13, 95 µA a side) has PMOS loads on vbp. Miller Cc is 2.53 pF with a
+  1.5 kΩ rppd Rz. A reset TG sits across o1a–o1b. 0.69 mW at tt (s = 1); stage 1's copy at s = 2,
+  1.37 mW.
+- **First-stage common mode (review case)**: unchanged in principle. `cmfb` drives the cascoded NMOS
+  xMctl (20 µA nominal at vbcm); with the fixed 8 µA it feeds the vctl diode, mirrored 1:3 into the
+  upper sources. So the one CM loop sets o1's CM at the VGS where the second-stage NMOS carry their
+  loads' current. vctl's noise is common to both sides.
+- **CMFB** (`hacstep_cmfb`): unchanged (third round).
+
+## Bench
+`benches/ota.sp`: the OTA in its worst loop (stage 2, code 511). Each side has Cf 0.64 pF, Cs + Cp
+1.0 pF and a **1.36 pF** load (DR-10's +0.3 pF included), with the real CMFB in its amplify phase.
+- **DC point**: ideal sources through **1 MΩ** hold the summing nodes at vcmi ± vod/2 and set cmfb to
+  outCM − vcm + vbcm (see above for why not 1e12 H or 1 GΩ).
+- **Differential loop**: broken at the OTA inputs (antiphase); two-injection solution.
+- **Common-mode loop**: broken at the OTA outputs, in phase, with Tian's combination, as in
+  benches/loops.py. The margin is the crossover phase's distance from −180° (mod 360).
+- **Definitions**: tail_margin_mv = |VDS| − |VDSAT| of the tail; swing_v = the differential p-p range
+  over which the 10 Hz gain stays above A0/2; ocm_err_mv = output CM − vcm at DC; i2_ua = the
+  second-stage current a side.
+- Hand runs: `cd build/ota4 && ./mkhdr.sh && BIAS=bias_new.sp ./run.sh <corner> bench_new.sp ota_new.sp`
+  (bench_new.sp, ota_new.sp and bias_new.sp are the copies that went into benches/ and cells/).
+  `t.sh` adds .noise with per-device shares (`grp.py`, `nzsum.py`).
+
+## Figures (2026-12-23, ngspice-45, cells as now in cells/)
+`signoff sim signoff/hacstep.toml ota -j 1 --out build/ota4/sig_ota_all`, 04:26–04:36 UTC: the
+worst loop with the 1.36 pF load, five corners, 8 mismatch samples each.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | target |
+|---|---|---|---|---|---|---|
+| a0_db | 93.2 | 88.4 | 85.1 | 97.0 | 93.4 | ≥ 75 |
+| gbw_mhz (with load) | 111.5 | 167.4 | 95.1 | 130.1 | 87.6 | |
+| pm_deg (diff. loop) | 87.0 | 96.3 | 89.9 | 83.2 | 78.8 | ≥ 60 |
+| xover_mhz | 33.3 | 36.6 | 26.5 | 41.8 | 31.7 | |
+| cmfb_pm_deg | 73.0 | 79.6 | 76.2 | 69.3 | 67.8 | ≥ 45 |
+| cm_xover_mhz | 21.3 | 23.4 | 17.2 | 25.3 | 18.9 | |
+| tail_margin_mv | 311 | 164 | 177 | 453 | 468 | ≥ 50 |
+| swing_v (diff. p-p) | 1.8 | 1.4 | 1.4 | 1.8 | 1.8 | ≥ 1.2 |
+| cm1_v | 0.516 | 0.600 | 0.538 | 0.490 | 0.422 | |
+| ocm_err_mv (DC) | −1.3 | +5.4 | +1.6 | −3.9 | −9.1 | ±10 |
+| i2_ua, nominal | 95.2 | 95.2 | 92.4 | 98.6 | 95.6 | 70 … 130 |
+| i2_ua, 8 samples | 90.6 … 97.5 | 90.3 … 97.5 | 88.2 … 94.4 | 93.5 … 101.2 | 91.2 … 97.8 | 70 … 130 |
+| power_uw (OTA, s = 1) | 685 | 617 | 610 | 764 | 754 | |
+| bias_uw (bias + CMFB + iref) | 53.1 | 46.6 | 47.2 | 58.8 | 59.3 | ≤ 70 |
+
+Under mismatch: swing_v reads 1.2 in one ss_hot sample (the row reads the nominal); ocm_err_mv
+spreads −14.4 … +10.7 mV over the 40 samples (σ 3.3–3.8 mV).
+
+Whole PGA (the sign-off's benches, `--out build/ota4/...`). The OTA and bias are as in cells/ in
+every run. Stage 1 is marked by its Cu1 and its output cap; **550 fF / 1.5 pF is the one in cells/**.
+
+| run | command (corner) | stage 1 | time (UTC) | result |
+|---|---|---|---|---|
+| noise | `signoff sim signoff/hacstep.toml noise --corner tt` (85 C) | 550 fF / 1.0 pF | 04:32–04:36 | 126.6 µV: ktc1 66.7, ota1 63.6, ktc2 47.1, ota2 59.1, ktc3 30.5, ota3 29.8 |
+| noise | `... noise --corner tt` | **550 fF / 1.5 pF** | 05:05–05:07 | **125.6 µV**: ktc1 66.7, ota1 61.5, ktc2 47.1, ota2 59.1, ktc3 30.5, ota3 29.8 |
+| noise | `... noise --corner ff_cold` | **550 fF / 1.5 pF** | 05:00–05:04 | **131.0 µV**: ktc1 70.8, ota1 64.8, ktc2 49.9, ota2 59.0, ktc3 32.3, ota3 30.8 |
+| noise | `... noise --corner ss_hot` | 550 fF / 1.0 pF | 04:37–04:41 | 125.5 µV: ktc1 63.2, ota1 62.9, ktc2 44.7, ota2 63.7, ktc3 29.0, ota3 30.2 |
+| noise | `... noise --corner tt` / `ff_cold` | 600 fF / 1.5 pF | 04:42–04:46 | 123.7 / 129.0 µV (ktc1 63.6 / 67.5, ota1 61.1 / 64.2) |
+| noise | `... noise --corner tt` | first cut (README, run A) | 2026-12-22 | 169.4 µV |
+| loops | `... loops --corner ff_cold` | 550 fF / 1.0 pF | 04:36–04:43 | ota_pm 81.0 … 87.0° (stage 2 code 511: 81.0° at 40.0 MHz; stage 1: 83.0 / 84.3°), cmfb_pm 73.0 … 77.5°, all twelve read |
+| loops | `... loops --corner ff_cold` | 600 fF / 1.5 pF | 04:46–04:52 | ota_pm 80.0 … 87.0° (stage 1: 80.0 / 81.3°), cmfb_pm 73.0 … 77.3° |
+| settle | `... settle --corner ss_cold` | **550 fF / 1.5 pF** | 05:00–05:05 | error **0.0245 %**, memory 0.0014 %, hold 1.09 ns |
+| settle | `... settle --corner tt` | **550 fF / 1.5 pF** | 05:07–05:13 | error **0.0085 %**, memory 0.0007 %, hold 1.06 ns |
+| settle, fault cut_tail | `... settle --corner tt` on a copy with tests/faults/cut_tail.patch applied (build/ota4/tree3) | 550 fF / 1.5 pF | 05:07–05:13 | error 17.6 % (fails, as DR-3 asks), hold 0.37 ns |
+| settle | `... settle --corner ss_cold` | 550 fF / 1.0 pF | 04:52–05:00 | error 0.0246 %, memory 0.0014 %, hold 1.09 ns |
+| settle | `... settle --corner ss_cold` | 600 fF / 1.5 pF | 04:46–04:52 | error 0.0412 %, memory 0.0016 %, hold 1.09 ns |
+| settle | `... settle --corner ff_hot` | 550 fF / 1.0 pF | 04:25–04:32 | error 0.0048 %, memory 0.0004 %, hold 1.03 ns |
+| settle | `... settle --corner ss_hot` (older benches) | 550 fF / 1.0 pF | 04:21–04:26 | error 0.0247 %, hold 1.08 ns |
+| power | `... power --corner tt` | 600 fF / 1.5 pF | 04:52–04:56 | 2.824 mW (first cut 1.785; 550 fF without the cap 2.822) |
+
+Noise shares at tt, final cells (the noise bench's print, build/ota4/sig_noise_tt_v3; % of each stage's
+amplify-phase output noise power):
+
+| stage | input pair | fold sinks | upper sources | second stage | Rz | rest of OTA | outside the OTA |
+|---|---|---|---|---|---|---|---|
+| 1 (s = 2) | 37.7 | 15.3 | 21.4 | 10.9 | 6.4 | 2.9 | 5.4 |
+| 2 | 22.7 | 9.9 | 12.7 | 19.5 | 9.0 | 2.6 | 23.5 |
+| 3 | 30.4 | 13.0 | 17.2 | 19.5 | 10.8 | 3.5 | 5.6 |
+
+Outside the OTA, stage 2's largest terms are its own Cf-to-output TGs (8.4 % together) and stage
+3's input TGs (5.4 %): stage 2 still has the first cut's Cf-to-output TG width; stage 1's 64 µm
+TG halved that term there.
+
+## Is the common-mode loop positive? (third round, first-cut OTA: no; the readings were the break)
+The third round's reading, kept for its method; its figures are for the first-cut OTA, and its decks
+(build/ota3) are no longer in the tree. The same
+break (OTA outputs, in phase) is now in benches/ota.sp and benches/loops.py.
 Runs in build/ota3, tt, the OTA in the stage-2 amplify network (code 511: Cf 0.64 pF, 1.0 pF summing
 node to vcm, 1.06 pF load, real CMFB in pa, summing nodes floating with 1 GΩ to vcmi, cmfb node with
 the loops bench's 1 GΩ DC law). Deck `cmac.sp`, Tian's probes as in `benches/loops.py`.
@@ -85,172 +216,40 @@ the loops bench's 1 GΩ DC law). Deck `cmac.sp`, Tian's probes as in `benches/lo
 - **No design fault in sign, so the OTA is unchanged.** A cascoded tail, which would cut the positive path,
   does not fit at ss_cold: the tail margin is 164 mV.
 
-## Bench
-`benches/ota.sp` (third round): the OTA in its worst loop (stage 2, code 511) has, on each side, Cf 0.64 pF,
-Cs + Cp 1.0 pF, a 1.06 pF load and the real CMFB in its amplify phase.
-- **DC point**: ideal sources through 1e12 H (open at the analysed frequencies) hold the summing nodes at
-  vcmi and set cmfb to outCM − vcm + vbcm.
-- **Differential loop**: broken at the OTA inputs (antiphase); two-injection solution as before.
-- **Common-mode loop**: now broken at the OTA OUTPUTS, in phase, with the summing nodes floating; this is
-  the same break as `benches/loops.py`, with Tian's combination. The cmfb-pin break (summing CM held or
-  floating) is gone; see above for why it misread.
-  - cmfb_pm_deg = 180 − |crossover phase wrapped to ±180°|.
-  - cm_loop_ph10k_deg prints the low-frequency phase, which rises from ≈ 0° (vbp path, above).
-- **Definitions**:
-  - swing_v: the differential p-p range over which the 10 Hz gain stays above A0/2.
-  - ocm_err_mv: output CM − vcm at DC.
 
-Hand run: `cd build/ota3 && ./mkhdr.sh && ./run.sh <corner> /work/main/build/ota3/bench_ota.sp`. bench_ota.sp
-is the copy that went into benches/. The header `build/ota3/hdr_<corner>.sp` holds the models, temp, vdd
-and the cells of build/ota3 (identical to cells/ now).
-
-Other decks in build/ota3, run with `./run.sh <corner> <deck>`:
-- `cmac.sp`: the four CM breaks above.
-- `cmaci.sp`: ideal bias lines.
-- `cmkick_*.sp`: CM kick.
-- `cmrd2.sp`: output CM at the read in the switched worst loop, 0.6 V differential output, cycles 15, 18 and 21.
-- `st3_<corner>_noic.sp`: benches/stage3.sp with cells/ and no `.ic`, run with `ngspice -b` directly.
-- `mm_N.sp`: mismatch.
-
-## Figures (2026-12-22, 22:2x UTC, ngspice-45, cells as now in cells/)
-Worst loop (stage 2, code 511), `benches/ota.sp`:
-
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | target |
-|---|---|---|---|---|---|---|
-| a0_db | 90.8 | 86.7 | 86.0 | 93.8 | 91.5 | ≥ 75 (aim 78) |
-| gbw_mhz (with load) | 90.8 | 105.5 | 71.2 | 113.2 | 82.3 | ~120 |
-| pm_deg (diff. loop) | 71.2 | 79.0 | 72.1 | 69.0 | 63.0 | ≥ 60 |
-| cmfb_pm_deg (whole CM loop, output break) | 59.5 | 64.7 | 61.8 | 56.6 | 54.8 | ≥ 45 |
-| cm_xover_mhz | 22.0 | 22.7 | 18.0 | 25.7 | 20.4 | |
-| cm_loop_ph10k_deg | 50 | 38 | 21 | 70 | 58 | |
-| tail_margin_mv | 312 | 164 | 178 | 453 | 470 | > 0 |
-| swing_v (diff. p-p) | 1.6 | 1.4 | 1.2 | 1.6 | 1.4 | 1.2 |
-| cm1_v | 0.495 | 0.569 | 0.524 | 0.464 | 0.417 | |
-| ocm_err_mv (DC) | −1.3 | +2.8 | +2.4 | −4.8 | −5.8 | ±10 |
-
-The tt, ss and ff_cold columns ran with the leaker version of the CMFB. The leaker is ≥ 3 GΩ there, and
-the bench's own 1e12 H DC law holds cmfb. The ff_hot column is the re-run without the leaker: with it,
-cmfb_pm was 54.9° and the 10 Hz phase −199°.
-| i2_ua | 97.8 | 98.9 | 94.1 | 102.0 | 96.9 | |
-| power_uw (OTA) | 572 | 517 | 506 | 640 | 626 | ≤ 600 at tt |
-| bias_uw (bias + CMFB + iref) | 52.8 | 46.7 | 47.3 | 58.4 | 59.0 | ≤ 70 |
-
-The same loop in `cmac.sp` (1 GΩ DC paths as loops.py; the summing nodes then sit at 0.29 V instead of
-0.25 V) reads a higher crossover and a lower margin. Crossover / margin:
-
-| CMFB | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| this round | 28.1 MHz / 55.4° | | | 34.1 / 51.6° | 26.5 / 50.3° |
-| this round with a 100 fF divider cap instead of 150 fF | 32.2 / 52.6° | 33.3 / 59.9° | 25.9 / 55.7° | 38.9 / 48.5° | 30.2 / 46.7° |
-| switches shrunk, no divider cap | 45.3 / 43.0° | | | | |
-| first cut (cells before today) | 45.0 / 43.1° | | | | |
-
-Output CM at the ADC read, switched worst loop (`cmrd2.sp`, ideal stage switches, read at the fall of
-the amplify phase minus 1 ns, cycle 21; cycles 15 and 18 agree within 0.05 mV):
-
-| CMFB | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| first cut | +34.8 mV | +16.8 mV | |
-| first cut with ideal switches | −1.7 mV | | |
-| this round (as in cells/) | +0.5 mV | +2.9 mV | −0.8 mV |
-| this round with the leaker (removed) | +0.4 mV | +2.9 mV | −3.4 mV |
-
-In the real stage 3 (`benches/stage3.sp`, run with the leaker version and without `.ic`; not re-run
-without the leaker), the output CM at the read over the six configurations was:
-- tt: +2.5…+2.6 mV (stages.md: +35 mV);
-- ss_cold: +4.2…+4.4 mV (+19 mV);
-- ff_hot: +0.4…+0.5 mV (+58 mV).
-
-The gain errors are unchanged: −0.0337/−0.0330 % at tt, −0.0230/−0.0235 % at ss_cold, −0.0535/−0.0527 %
-at ff_hot. Every OP converged by dynamic gmin, with no transient OP.
-
-Mismatch, tt (`mos_tt_mismatch`, seeds 1..8, build/ota3/mm_N.sp, DC):
-- first-stage output CM: 0.484–0.503 V (the one CM loop still sets it);
-- output CM: 0.588–0.611 V;
-- vod: −1.8…+0.3 mV;
-- second-stage current: 87.4–103.2 µA.
-
-The OTA is unchanged, so these match round 2.
-
-Rz (hand check, round 2): rppd w 1 µm, l 5.5 µm measures:
-- 1.48 kΩ (typ);
-- 1.62–1.64 kΩ (wcs);
-- 1.34–1.35 kΩ (bcs).
-
-The zero stays at or above p2 (bound ≈ 2/gm2) at every corner.
-
-## Whole-PGA loops (the lead's bench, these cells)
-`cd /work/main && signoff sim signoff/hacstep.toml loops --corner tt`, 2026-12-22, 22:26–22:38 UTC, with the
-leaker version of the CMFB (3.3 GΩ at tt, beside the bench's 1 GΩ DC law; the crossover figures do not
-depend on it). The run folder is build/signoff/hacstep.sim.loops/spec/loops/tt. Margin in degrees at the crossover in MHz:
-
-| | stage 1 code 0 | stage 2 code 0 | stage 3 code 0 | stage 1 code 511 | stage 2 code 511 | stage 3 code 511 |
-|---|---|---|---|---|---|---|
-| ota_pm_deg (printed) | 75.7 @ 25.2 | 71.7 @ 38.2 | 75.6 @ 30.1 | 70.9 @ 24.8 | 65.2 @ 36.0 | 73.3 @ 30.8 |
-| cmfb_pm_deg (printed, unwrapped) | 422.5 | 424.3 | 423.3 | 418.8 | 419.8 | 423.3 |
-| cmfb margin, wrapped (same data) | 62.5 @ 22.7 | 64.3 @ 22.7 | 63.3 @ 22.9 | 58.8 @ 22.0 | 59.8 @ 22.0 | 63.3 @ 22.7 |
-
-The wrapped figures were computed from the run's own c*_*.txt files with loops.py's read() and formula.
-The stage-2 code-511 CM figure (59.8° at 22.0 MHz) agrees with `benches/ota.sp` at tt (59.5° at 22.0 MHz).
-At ff_hot, cells as now in cells/ (`signoff sim -j 1 --out build/ota3/signoff_ff_hot2 signoff/hacstep.toml
-loops --corner ff_hot`, 22:46–23:00 UTC):
-
-| | stage 1 code 0 | stage 2 code 0 | stage 3 code 0 | stage 1 code 511 | stage 2 code 511 | stage 3 code 511 |
-|---|---|---|---|---|---|---|
-| ota_pm_deg (printed) | 70.7 @ 24.2 | 64.4 @ 36.6 | 68.6 @ 28.9 | 67.6 @ 23.7 | **58.2** @ 34.4 | 68.7 @ 28.8 |
-| cmfb_pm_deg (printed, unwrapped) | 418.4 | 419.7 | 419.4 | 415.9 | 415.2 | 419.5 |
-| cmfb margin, wrapped (same data) | 58.4 @ 21.1 | 59.7 @ 21.5 | 59.4 @ 21.3 | 55.9 @ 20.7 | 55.2 @ 20.8 | 59.5 @ 21.3 |
-
-- **ota_pm misses at ff_hot**: stage 2 at code 511 reads 58.2° against 60°. This is the OTA's differential
-  loop under the PGA's real load; `benches/ota.sp` gives 63.0° with its 1.06 pF. The CMFB change does not
-  touch it.
-- **Leaker run**: an earlier ff_hot run (build/ota3/signoff_ff_hot, 22:35–22:44) used the leaker
-  version. Its stage 3 at code 0 had a dead OP (differential |T| = 0.23 at 10 kHz); that is why the leaker
-  was removed.
-
-## Proposed changes to benches/loops.py and pgadeck.py (the lead's; not edited here)
-1. **DC law on the wrong side of the CM break.** `probes()` renames the OTA's nodes before it calls
-   `pgadeck.dc_paths()`. The cmfb DC law therefore reads `v(lbop_k) + v(lbon_k)`, the OTA's side of the
-   output break. That is a path around the break: 1 GΩ into a cmfb node of about 0.5 pF, a high-pass at
-   about 0.3 kHz.
-   - In the tt run of 22:3x (these cells), the CM T at 10 kHz is only 12 ∠ 90° and rises at 20 dB/dec to
-     about 140 at 0.3 MHz. The reduced bench, with the law on the network side, reads ≈ 10⁴ at 10 kHz.
-   - Fix: read the law from the stage's own output nets. Either call `dc_paths` on the text before the
-     probe renaming, or pass it the original node names.
-2. **The margin is not wrapped.** `margin()` returns 180 + the unwrapped phase. The CM T's phase rises
-   (right-half-plane poles of the vbp local loop, above), so the tt run's code-0 CM loops give 422–424°
-   at 22.7 MHz. Wrapped to ±180°, that is 62.5–64.3°.
-   - Proposed: `w = (ph + pi) % (2 pi) - pi`, margin = 180 − |w| in degrees.
-3. **The low-frequency sign test (`abs(phase[0]) > pi/2` gives 0) is not valid for this break.** With the
-   real bias the phase at 10 kHz is +20…+70° (tt, ss, ff_cold) and +160° at ff_hot in the reduced bench,
-   although the loop is negative (the kick decays). In the tt PGA run it is 89.9–90.0°, and only passes
-   because of item 1.
-   - Proposed: drop the test for the CM loop, or replace it with `Re(T) > 0` at the lowest frequency where
-     |T| > 10 and the probed stage's bias lines are ideal copies. Simplest: keep the test on the
-     differential loop only and let a CM kick transient stand for the sign.
-4. After item 1, the CM crossover should come out near the reduced bench's 26–34 MHz. The tt run with the
-   wrong-side law reads 22.7 MHz.
+## Finds in files this block does not own
+- **Stage 2's Cf-to-output TG** (cells/hacstep_stage2.sp, the stages helper's) carries 8.4 % of stage
+  2's output noise at tt 85 C. Stage 3's input TGs carry 5.4 %. In stage 1, widening that TG from
+  36 to 64 µm halved its share. A differential cmim across stage 2's outputs would also cut the
+  second stage's and Rz's 28.5 %, as it did in stage 1; its cost is margin (stage 2 is the worst
+  loop, 81.0° at ff_cold now). These are the means left to bring the stage-2 OTA term from 59 µV
+  to 50 µV.
+- **pgadeck.dc_paths**: the 1 GΩ on the summing nodes, which lifted them by the pair's gate
+  leakage, is already replaced by 1 MH inductors in the benches helper's copy. The same cause
+  failed benches/ota.sp (above).
+- **Stage 1's OTA instance** carries `s=2` on a continuation line. `pgadeck.ota_nodes` and
+  `loops.probes` read the line that ends in `hacstep_ota` and keep the continuation, so both work
+  as they are (the loops and noise runs above). A parser that joins continuation lines first and
+  then matches on the last word (as `pgadeck._instance` does for other cells) would miss it.
 
 ## Still missed / open
-- **ota_pm at ff_hot**: stage 2 at code 511 reads 58.2° in the PGA loops run, against 60°. Not worked on
-  this round. Candidates: a little more Cc or Rz at ff, or a lower GBW.
-- **CM margin**: wrapped from the loops data, 58.8–64.3° at tt and 55.2–59.7° at ff_hot. ss_cold, ss_hot
-  and ff_cold were not run in the PGA loops bench; `benches/ota.sp` gives 64.7, 61.8 and 56.6° there. The
-  printed cmfb_pm (415–424) needs the loops.py changes above.
-- **CMFB DC path**: none, so benches still need `.ic` or their DC law. The leaker tried this round fought
-  the static benches' 1 GΩ law at ff_hot (above).
-- **Positive CM path (gain ≈ 110 at tt)** stays in the OTA. A cascoded tail would cut it, but the tail
-  margin at ss_cold is 164 mV. It is harmless while the CMFB path is two orders stronger. Without the CMFB
-  the output CM runs away, so a stage must never amplify with its CMFB disabled.
-- **Output CM at the read, stages 1 and 2 and the chain**: not run this round (only stage 3 and the
-  reduced worst loop).
-- **Charge injection of the stage's own switches** onto the summing nodes is inside the stage-3 figure
-  above, not separated.
-- **Start-up** from a railed output CM with the bigger cmfb-node capacitance: the refresh removes about
-  100/(100 + 200 + 150 + ~60) ≈ 20 % of the error a cycle (30 % before). Not re-measured from a rail.
-  In stage 3 at tt, ss_cold and ff_hot, the six reads (3.0–5.4 µs) agree within 0.2 mV. The start-up
-  itself, from a rail, was not looked at.
-- **Settling against the 10× stretched reference**: 0.078 % at ss_hot against 0.017 % (round 2), not
-  re-run.
-- **Power at ff**: 626–640 µW; the budget is only at tt.
-- **GBW**: 71–113 MHz. β·GBW ≥ 27 MHz still exceeds the 18 MHz need.
+- **Noise budget**: the row (≤ 150 µV) is met at tt, ss (ss_hot run) and ff (ff_cold run; at 85 C
+  ff_cold and ff_hot are the same deck), from 169–187 µV. The issue's budget is missed: tt 125.6 µV
+  (budget 120), ff 131.0 µV (budget 130), ss 125.5 µV (with the 1.0 pF cap). By term at tt:
+  stage-1 kT/C 66.7 (≤ 65, missed), stage-1 OTA 61.5 (≤ 57, missed), stage-2 kT/C 47.1 (≤ 47),
+  stage-2 OTA 59.1 (≤ 50, missed), stage 3 42.6 (≤ 40, missed). Cu1 600 fF would meet the ff
+  budget (129.0 µV) but costs ss_cold settling (0.0412 % against 0.05). With 2.8 mW of 3.0
+  spent, a larger s for stage 1 does not fit. The means left are in stage 2's file (above) and in stage 2's load.
+- **DR-10**: frozen on +0.3 pF a side in benches/ota.sp (pm 83.2° at ff_cold). The PGA loops bench
+  still runs the schematic's load (81.0°). The extracted figure is to replace the 0.3 pF.
+- **ocm_err_mv** under mismatch: −14.4 … +10.7 mV over the 40 samples against the ±10 mV budget
+  (nominal −9.1 … +5.4 mV). This is the DC law of the static bench. The switched output CM at the
+  read is the settling bench's.
+- **Speed**: the GBW is 0.84× the first cut's. Settling at ss_hot is 0.0247 % (was 0.0135 %), half
+  the limit. ss_cold reads 0.0245 % (first cut 0.0072 %). It grows with Cu1 (600 fF: 0.0412 %),
+  which points at stage 1's input sampling τ; V1 and V2 agree within 15 µV, so it is no memory. It
+  was not split by stage. tt and ff_cold settling were not rerun with
+  these cells.
+- **The fault cut_tail** was regenerated for the new tail line and applies with `patch -p1`; by
+  hand at tt it turns settling to 17.6 %. It was not run through the sign-off's own fault check
+  (which reruns the row at every corner).
