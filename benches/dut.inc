@@ -20,8 +20,7 @@ xdut vdd 0 inp inn outp outn vcm vcmi iref p1 p1e p2 p2e
 + t_0 t_1 t_2 t_3 t_4 hacstep
 cadcp outp 0 1p
 cadcn outn 0 1p
-* The SC CMFB's control nodes hold only charge, so the operating point starts them at a value
-* near vbcm (switching sets them within a few cycles); stage 2 amplifies on p1, so its summing
-* nodes start at vcmi.
-.ic v(xdut.xs1.cmfb)=0.35 v(xdut.xs2.cmfb)=0.35 v(xdut.xs3.cmfb)=0.35
+* Stage 2 amplifies on p1, which is high at t = 0, so its summing nodes start at vcmi. (The SC
+* CMFB's control nodes, which hold only charge, are started by the transient benches' start-up
+* aid in pga.inc, and held by the static benches' DC law in pgadeck.py.)
 .ic v(xdut.xs2.sp)=0.25 v(xdut.xs2.sn)=0.25

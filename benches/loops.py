@@ -9,8 +9,9 @@ enables from the decoder's RTL. A copy of the stage's subcircuit gets Tian's loo
 stability", Tian et al., 2001) at the OTA's inputs for the differential loop, injected in
 antiphase, and at the OTA's outputs, in phase, for the whole common-mode loop.
 Figures: ota_pm_deg (six values: stage 1, 2, 3 at code 0, then at code 511), ota_fc_mhz,
-cmfb_pm_deg (six), cmfb_fc_mhz. A loop whose gain never crosses unity, or a differential loop that is not negative feedback at
-low frequency, prints a margin of 0.
+cmfb_pm_deg (six), cmfb_fc_mhz. A margin that can't be read (a loop gain that never falls
+through unity, or a differential loop that is not negative feedback at 10 kHz) prints its reason
+and no figure, and the run exits non-zero: it never prints a margin of 0.
 """
 
 import math
@@ -51,34 +52,55 @@ def probes(k, text):
     return re.sub(r"(?im)^\.ends\b", "\n".join(extra) + "\n.ends", text, count=1)
 
 
-def read(path):
-    """(frequency, v, i) complex arrays from a wrdata file of two complex vectors."""
+def read(path, sign):
+    """(frequency, v, i) of one run from a wrdata file of four complex vectors: the node and the
+    probe current of the p half, then of the n half. The loop's own quantities are the halves'
+    difference (sign -1, the differential loop) or their mean (sign +1, the common-mode loop):
+    with the drawn array the two halves differ by a few fF, and reading the p half alone let the
+    common-mode loop's large low-frequency gain into the differential reading (stage 3 read
+    -1121 at 1 kHz against +9400 from the halves' difference; tt, build/lead, 2026-12-23)."""
     data = np.loadtxt(path)
-    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+    col = [data[:, 1 + 3 * n] + 1j * data[:, 2 + 3 * n] for n in range(4)]
+    return data[:, 0], (col[0] + sign * col[2]) / 2, (col[1] + sign * col[3]) / 2
+
+
+class Unreadable(Exception):
+    """A loop whose margin can't be read: the run fails, it never prints a margin of 0."""
 
 
 def margin(f, t, sign_test=True):
-    """(phase margin in degrees, crossover in MHz) of a loop gain t at |t| = 1: 180 + phase, the
-    phase followed down from its low-frequency value; without the sign test, 180 - |phase| with
-    the phase there wrapped to -180..180 degrees.
+    """(phase margin in degrees, crossover in MHz) of a loop gain t (t > 0 is negative feedback).
 
-    sign_test: the loop must be negative feedback at the lowest frequency (phase within 90
-    degrees of 0). The common-mode loop skips it: the OTA's output reaches the vbp line through
-    its PMOS loads' Cgd, a local path on the OTA's side of the break that turns the low-frequency
-    phase by up to 160 degrees although the loop is negative (third OTA round, docs/blocks/ota.md).
+    The crossover is where |t| falls through 1. With the sign test (the differential loop), the
+    loop must be negative feedback at the lowest frequency: its phase there, wrapped, within -150
+    and +30 degrees (the dominant pole is below the sweep's 10 kHz, so up to about -100 degrees is
+    normal there; stage 2 at code 511, ff_cold, had -95 and the old test of 90 degrees printed 0),
+    and the margin is 180 + the phase followed down from that value, so a loop past -180 degrees
+    at its crossover reads negative. The common-mode loop skips the test: the OTA's output reaches
+    the vbp line through its PMOS loads' Cgd, a local path on the OTA's side of the break that
+    turns the low-frequency phase by up to 160 degrees although the loop is negative (third OTA
+    round, docs/blocks/ota.md); its margin is 180 - |phase| at the crossover, the phase wrapped to
+    -180..180 degrees. Several crossovers give the lowest margin. Raises Unreadable.
     """
     mag = np.abs(t)
     phase = np.unwrap(np.angle(t))
     below = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if mag[0] < 1 or not len(below) or (sign_test and abs(math.remainder(phase[0], 2 * math.pi)) > math.pi / 2):
-        return 0.0, 0.0  # no crossover, or no negative feedback at low frequency: no margin to read
-    n = below[0]
-    x = (math.log(mag[n]) - 0.0) / (math.log(mag[n]) - math.log(mag[n + 1]))
-    fc = math.exp(math.log(f[n]) + x * (math.log(f[n + 1]) - math.log(f[n])))
-    ph = phase[n] + x * (phase[n + 1] - phase[n])
-    if sign_test:  # the phase as it falls from its low-frequency value near 0: 180 + phase
-        return 180 + math.degrees(ph - (phase[0] - math.remainder(phase[0], 2 * math.pi))), fc / 1e6
-    return 180 - abs(math.degrees(math.remainder(ph, 2 * math.pi))), fc / 1e6
+    if not len(below):
+        raise Unreadable(f"|T| never falls through 1 (|T| {20 * math.log10(mag[0]):.1f} dB at {f[0]:g} Hz, "
+                         f"at most {20 * math.log10(mag.max()):.1f} dB)")
+    low = math.degrees(math.remainder(phase[0], 2 * math.pi))
+    if sign_test and not -150 <= low <= 30:
+        raise Unreadable(f"not negative feedback at {f[0]:g} Hz: phase {low:.1f} deg")
+    found = []
+    for n in below:
+        x = math.log(mag[n]) / (math.log(mag[n]) - math.log(mag[n + 1]))
+        fc = math.exp(math.log(f[n]) + x * (math.log(f[n + 1]) - math.log(f[n])))
+        ph = math.degrees(phase[n] + x * (phase[n + 1] - phase[n]))
+        if sign_test:  # the phase as it falls from its low-frequency value
+            found.append((180 + ph - (math.degrees(phase[0]) - low), fc / 1e6))
+        else:
+            found.append((180 - abs(math.degrees(math.remainder(math.radians(ph), 2 * math.pi))), fc / 1e6))
+    return min(found)
 
 
 def main():
@@ -90,12 +112,15 @@ def main():
             control = [".control", "set num_threads=1"]
             for k in stages:
                 out = pgadeck.ota_nodes((pgadeck.ROOT / "cells" / f"{pgadeck.STAGES[k - 1]}.sp").read_text())[0]["outp"]
-                for loop, node, source in (("d", f"xdut.xs{k}.lbip_{k}", f"vlbp_{k}"), ("c", pgadeck.stage_net(k, out), f"vlcp_{k}")):
+                outn = pgadeck.ota_nodes((pgadeck.ROOT / "cells" / f"{pgadeck.STAGES[k - 1]}.sp").read_text())[0]["outn"]
+                for loop, nodes, sources in (("d", (f"xdut.xs{k}.lbip_{k}", f"xdut.xs{k}.lbin_{k}"), (f"vlbp_{k}", f"vlbn_{k}")),
+                                             ("c", (pgadeck.stage_net(k, out), pgadeck.stage_net(k, outn)), (f"vlcp_{k}", f"vlcn_{k}"))):
                     for run, (lbv, lbi) in enumerate(((1, 0), (0, 1)), 1):
                         control += [f"alterparam lbd_{k}={int(loop == 'd')}", f"alterparam lbc_{k}={int(loop == 'c')}",
                                     f"alterparam lbv={lbv}", f"alterparam lbi={lbi}", "reset",
                                     f"ac dec 40 {START:g} {STOP:g}",
-                                    f"wrdata {loop}{k}_{code}_{run}.txt v({node}) i(v.xdut.xs{k}.{source})"]
+                                    f"wrdata {loop}{k}_{code}_{run}.txt v({nodes[0]}) i(v.xdut.xs{k}.{sources[0]}) "
+                                    f"v({nodes[1]}) i(v.xdut.xs{k}.{sources[1]})"]
                 control += [f"alterparam lbd_{k}=0", f"alterparam lbc_{k}=0"]
             control.append(".endc")
             deck = (f"* loops, code {code}, {phase} held high\n" + pgadeck.header()
@@ -103,17 +128,29 @@ def main():
             pgadeck.simulate(f"loops_{code}_{phase}", deck)
             for k in stages:
                 for loop in "dc":
-                    f, v1, i1 = read(folder / f"{loop}{k}_{code}_1.txt")
-                    _, v2, i2 = read(folder / f"{loop}{k}_{code}_2.txt")
+                    sign = -1 if loop == "d" else 1
+                    f, v1, i1 = read(folder / f"{loop}{k}_{code}_1.txt", sign)
+                    _, v2, i2 = read(folder / f"{loop}{k}_{code}_2.txt", sign)
                     t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-                    results[loop, k, code] = margin(f, t, sign_test=loop == "d")
+                    try:
+                        results[loop, k, code] = margin(f, t, sign_test=loop == "d")
+                    except Unreadable as why:
+                        results[loop, k, code] = why
+    failed = 0
     for loop, name in (("d", "ota"), ("c", "cmfb")):
         for code in (0, 511):
             for k in (1, 2, 3):
+                if isinstance(results[loop, k, code], Unreadable):
+                    failed += 1
+                    print(f"stage {k} code {code}: {name} loop margin can't be read: {results[loop, k, code]}")
+                    continue
                 pm, fc = results[loop, k, code]
                 print(f"{name}_pm_deg = {pm:.2f}")
                 print(f"{name}_fc_mhz = {fc:.3f}")
                 print(f"stage {k} code {code}: {name} loop margin {pm:.1f} deg at {fc:.1f} MHz")
+    if failed:
+        print(f"{failed} of 12 margins can't be read: the run fails", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -19,6 +19,25 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(
                      r"failed!|Unable to open|no such vector|Undefined parameter", re.M)
 
 
+_BUILT = []
+
+
+def rtl():
+    """Build the decoder's .vvp files (make rtl) if they are missing or older than the RTL.
+
+    A fresh clone has no build/rtl: the benches build it themselves, under a lock, since the
+    sign-off runs several benches at once. Raises with the target to run when make fails.
+    """
+    if _BUILT:
+        return
+    done = subprocess.run(["flock", "/tmp/hacstep_rtl.lock", "make", "-s", "-C", str(ROOT), "rtl"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"the decoder's .vvp files could not be built: run `make rtl` in {ROOT} "
+                           f"({(done.stdout + done.stderr)[-300:]})")
+    _BUILT.append(True)
+
+
 def run_dir():
     return pathlib.Path(os.environ["SIGNOFF_DIR"])
 
@@ -170,8 +189,17 @@ def code_ramp(codes, trim, reltol=1e-3):
 
 
 def pga():
-    """The whole PGA fixture (benches/pga.inc) with its includes read in."""
-    return flat(ROOT / "benches" / "pga.inc")
+    """The whole PGA fixture (benches/pga.inc) with its includes read in.
+
+    The decoder's .vvp is linked into the run folder and named there, as the sign-off does for its
+    decks: ngspice lowercases the deck's text, so a project path with capitals would name no file.
+    """
+    rtl()
+    vvp = ROOT / "build" / "rtl" / "hacstep_decoder_cosim.vvp"
+    link = run_dir() / "hacstep_cosim.vvp"
+    if not link.is_symlink():
+        link.symlink_to(vvp)
+    return flat(ROOT / "benches" / "pga.inc").replace(str(vvp), "./hacstep_cosim.vvp")
 
 
 STAGES = ("hacstep_stage1", "hacstep_stage2", "hacstep_stage3")
@@ -182,6 +210,7 @@ OTA_PORTS = "vdd vss inp inn outp outn cmfb rs rsb vbp vbpc vbnc vbn".split()
 
 def enables(code, trim=16):
     """{port: 0 or 1} for one code, from the decoder's RTL (benches/hacstep_decoder_levels.sv)."""
+    rtl()
     vvp = ROOT / "build" / "rtl" / "hacstep_decoder_levels.vvp"
     done = subprocess.run(["vvp", "-n", str(vvp), f"+code={code}", f"+trim={trim}"], capture_output=True, text=True)
     found = dict(re.findall(r"(?m)^(\w+) ([01])$", done.stdout))
@@ -205,7 +234,7 @@ def static_pga(code, phase, edit=None):
     The summing nodes and CMFB nodes, which only switching defines, get the test's own DC paths.
     """
     cells = ROOT / "cells"
-    parts = [flat(cells / "hacstep.sp"), flat(cells / "hacstep_switch.sp"), flat(cells / "hacstep_trim.sp")]
+    parts = [flat(cells / "hacstep.sp"), flat(cells / "hacstep_switch.sp")]
     for k, name in enumerate(STAGES, 1):
         text = flat(cells / f"{name}.sp")
         parts.append(edit(k, text) if edit else text)
@@ -221,14 +250,17 @@ def dc_paths(k, text):
     """A copy of stage k with the DC paths that its clocked nodes lack in a static analysis.
 
     In a held amplify phase the summing nodes float and the SC CMFB's control node holds only
-    charge. The copy ties each summing node to vcmi and the control node to the SC CMFB's own DC
-    law (outCM - vcm = cmfb - vbcm), each through a noiseless 1 GOhm: stiff enough that the OTA's
-    gate leakage moves no node, and open above about 1 kHz (1 pF), so it changes no loop and no
-    noise in the band the benches read (10 kHz up).
+    charge. The copy ties each summing node to vcmi through a 1 MH inductor (a short at DC, 63 GOhm
+    at 10 kHz; noiseless) and the control node to the SC CMFB's own DC law (outCM - vcm = cmfb -
+    vbcm) through a noiseless 1 GOhm, open above about 1 kHz (1 pF). Neither changes a loop or a
+    noise in the band the benches read (10 kHz up). The summing nodes had 1 GOhm too, which was
+    not stiff: at ff_cold the input pair's gate leakage (about 90 pA a node) lifted them 90 mV
+    above vcmi, and stage 3 at code 511 found a railed operating point (outputs 1.199 and 0.015 V,
+    its loop gain -17 dB at 10 kHz; build/benches/loops_op_ff_cold_511_p2, 2026-12-23).
     """
     nodes, _ = ota_nodes(text)
     extra = [f"* DC paths of the static test copy (benches/pgadeck.py), not part of stage {k}",
-             f"rdcp_{k} {nodes['inp']} vcmi 1e9 noisy=0", f"rdcn_{k} {nodes['inn']} vcmi 1e9 noisy=0",
+             f"ldcp_{k} {nodes['inp']} vcmi 1e6", f"ldcn_{k} {nodes['inn']} vcmi 1e6",
              f"bdcq_{k} dcq_{k} vss v = v(vbcm) + (v({nodes['outp']}) + v({nodes['outn']}))/2 - v(vcm)",
              f"rdcq_{k} {nodes['cmfb']} dcq_{k} 1e9 noisy=0"]
     return re.sub(r"(?im)^\.ends\b", "\n".join(extra) + "\n.ends", text, count=1)

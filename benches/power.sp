@@ -27,6 +27,9 @@ vid vid 0 pulse({-0.5/8.95} {0.5/8.95} {tper-50n} 0.2n 0.2n {tper-0.2n} {2*tper}
 set num_threads=1
 * keep the analog truncation-error tolerance that XSPICE devices would lower (decoder.inc)
 set xtrtol=7
+* the decoder's .vvp: on a fresh clone, make rtl builds it here, under a lock (the sign-off runs
+* several decks at once); the run folder's link to it (cosim*) names the project
+shell readlink -m cosim* | sed "s|/build/rtl/.*||" | xargs flock /tmp/hacstep_rtl.lock make -s rtl -C
 save v(vdd) i(vdd)
 run
 * cycles 3..12, after the code is loaded and the pipeline is full

@@ -9,9 +9,23 @@ Every stage resets each cycle, so later cycles are no settled reference: the sam
 again with every phase stretched tenfold (kstr = 10, a 2 us period; a second ngspice run, since
 the decoder's co-simulation can't be reset), and Vfinal(+) and Vfinal(-) are the same samples'
 outputs there. Both runs take the same 1 ns limit on the time step.
-Figures: error_pct = 100 abs(V1 - Vfinal(+)) / abs(Vfinal(+) - Vfinal(-)); hold_ns, the time
-after the ADC instant that the output stays within 0.05 % of full scale (0.5 mV) of the value
-sampled there: the window the ADC's own switch delay may use (second review of the plan, case 2).
+The 5 MS/s run goes on one cycle: sample NS+1 is + again, so V2, its output at the ADC instant of
+cycle NS+2, is a full-scale sample after one of the same sign, where V1 follows one of the other
+sign (the memory row; an image sensor sees such a memory as pixel-to-pixel crosstalk).
+Figures: error_pct = 100 abs(V1 - Vfinal(+)) / abs(Vfinal(+) - Vfinal(-)); memory_pct =
+100 abs(V1 - V2) / 1.0 V (the ADC's full scale); hold_ns, the time after the ADC instant that the
+output stays within 0.05 % of full scale (0.5 mV) of the value sampled there: the window the ADC's
+own switch delay may use (second review of the plan, case 2).
+Memory against leakage (ff_hot, hand runs of this deck with each stage's output read, 2026-12-23,
+build/benches/sprobe_*): on f715086 (no OTA reset, the CM still settling) V1 - Vfinal(+) was
+-601 uV (0.060 %). V(+ after -) - V(+ after +) in the same 5 MS/s run was -636 uV (0.064 %), of
+which stage 3's own share was 490 uV, stage 2's 78 uV and stage 1's 68 uV (referred to the
+output): the error was memory of the previous sample. V(+ after +) - Vfinal(+) was +35 uV, and
+stretching twentyfold instead of tenfold moved Vfinal(+) by -80 uV (0.008 %): the stretched
+phases' leakage is a tenth of the old error. With the OTA reset (b6ba604) and the start-up aid,
+the memory is under 1 uV at every stage, and error_pct is 0.0007 % at ff_hot, V1 7 uV above Vfinal(+).
+The first read is at cycle NS+1 = 5: benches/pga.inc's start-up aid has the output CM within
+0.03 mV of its steady value from cycle 1 (tt, build/benches/cmstart_tt_aid, 2026-12-23).
 """
 
 import sys
@@ -22,29 +36,31 @@ NS = 4
 STEP = 0.5 / 8.95
 
 
-def run(kstr, control):
+def run(kstr, control, cycles=NS + 2):
     deck = (f"* settle, kstr {kstr}\n" + pgadeck.header() + pgadeck.pga() + pgadeck.held_code(511)
             + f".param kstr={kstr}\n"
             + f"vid vid 0 pulse({-STEP:.6e} {STEP:.6e} {{{NS}*tper-50n}} 0.2n 0.2n {{100*tper}} {{200*tper}})\n"
             + "\n".join([".control", "set num_threads=1", "set xtrtol=7", "save v(outp) v(outn)",
-                         f"tran 1n {(NS + 2) * 200e-9 * kstr:.4e}", "let vd = v(outp) - v(outn)", *control, ".endc"]))
+                         f"tran 1n {cycles * 200e-9 * kstr:.4e}", "let vd = v(outp) - v(outn)", *control, ".endc"]))
     return pgadeck.simulate(f"settle_k{kstr}", deck)
 
 
 def main():
     t1 = (NS + 1) * pgadeck.TPER + pgadeck.TADC
     out = run(1, [f"meas tran v1 find vd at={t1:.6e}", 'echo "v1_v = $&v1"',
+                  f"meas tran v2 find vd at={t1 + pgadeck.TPER:.6e}", 'echo "v2_v = $&v2"',
                   "let dev = abs(vd - v1)", f"meas tran tmove when dev=0.5e-3 rise=1 from={t1:.6e}",
-                  'echo "tmove_s = $&tmove"'])
-    v1, tmove = pgadeck.values(out, "v1_v"), pgadeck.values(out, "tmove_s")
+                  'echo "tmove_s = $&tmove"'], cycles=NS + 3)
+    v1, v2, tmove = pgadeck.values(out, "v1_v"), pgadeck.values(out, "v2_v"), pgadeck.values(out, "tmove_s")
     tadc10 = 10 * 196.5e-9 - 0.1e-9
     out = run(10, [f"meas tran vfp find vd at={(NS + 1) * 2e-6 + tadc10:.6e}", 'echo "vfp_v = $&vfp"',
                    f"meas tran vfm find vd at={NS * 2e-6 + tadc10:.6e}", 'echo "vfm_v = $&vfm"'])
     vfp, vfm = pgadeck.values(out, "vfp_v"), pgadeck.values(out, "vfm_v")
-    if not (v1 and tmove and vfp and vfm):
+    if not (v1 and v2 and tmove and vfp and vfm):
         raise RuntimeError("a settling measure found nothing")
-    print(f"V1 {v1[0]:.6f} V, Vfinal(+) {vfp[0]:.6f} V, Vfinal(-) {vfm[0]:.6f} V")
+    print(f"V1 {v1[0]:.6f} V, V2 {v2[0]:.6f} V, Vfinal(+) {vfp[0]:.6f} V, Vfinal(-) {vfm[0]:.6f} V")
     print(f"error_pct = {100 * abs(v1[0] - vfp[0]) / abs(vfp[0] - vfm[0]):.5f}")
+    print(f"memory_pct = {100 * abs(v1[0] - v2[0]) / 1.0:.5f}")
     print(f"hold_ns = {(tmove[0] - t1) * 1e9:.3f}")
     return 0
 

@@ -48,6 +48,9 @@ bvid vid 0 v = 0.4*(v(spos)-v(sneg))/{vdd} / ({base}*(1 + (2*v(dstep_1)+4*v(dste
 set num_threads=1
 * keep the analog truncation-error tolerance that XSPICE devices would lower (decoder.inc)
 set xtrtol=7
+* the decoder's .vvp: on a fresh clone, make rtl builds it here, under a lock (the sign-off runs
+* several decks at once); the run folder's link to it (cosim*) names the project
+shell readlink -m cosim* | sed "s|/build/rtl/.*||" | xargs flock /tmp/hacstep_rtl.lock make -s rtl -C
 save v(outp) v(outn)
 run
 let vd = v(outp) - v(outn)

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""The typ code ramp's results over corners or mismatch samples (make corners, make mc).
+
+Usage: ramp.py OUT, where OUT is the folder of a `signoff sim ... typ` run. For each run of the
+deck benches/typ.sp under OUT/spec (one corner, region and sample), prints the gain error of
+each code it read (steps c = 0, 2, ..., 126 of its region) and the lowest and highest step DNL.
+The ramp reads every other step, so a step's DNL is taken over two steps:
+dnl = (G(c+2) - G(c)) / (2 base/64) - 1, with G(c) = base (1 + c/64) (1 + error/100).
+Exits non-zero when a run printed no gain, or not 64 of them.
+"""
+
+import pathlib
+import re
+import sys
+
+BASES = (1, 1.5, 2, 3)
+FIGURE = re.compile(r"^gain_error_pct = (\S+)", re.M)
+STEP = re.compile(r"^step (\d+): ", re.M)
+
+
+def region_of(deck):
+    """The region a deck ran: the sign-off writes its .param region line into the deck."""
+    found = re.findall(r"(?im)^\.param\s+region\s*=\s*(\d+)", deck)
+    return int(found[-1]) if found else 0
+
+
+def main(out):
+    out = pathlib.Path(out)
+    runs = sorted(path.parent for path in out.glob("spec/typ/*/run.log"))
+    if not runs:
+        print(f"no runs of the typ bench under {out}/spec/typ")
+        return 1
+    bad = 0
+    summary = []
+    for run in runs:
+        log = (run / "run.log").read_text(errors="replace")
+        errors = [float(x) for x in FIGURE.findall(log)]
+        steps = [int(x) for x in STEP.findall(log)]
+        if len(errors) != 64 or len(steps) != 64:
+            print(f"{run.name}: {len(errors)} gains of 64; see {run / 'run.log'}")
+            bad += 1
+            continue
+        region = region_of((run / "run.sp").read_text(errors="replace"))
+        base = BASES[region]
+        gains = [base * (1 + c / 64) * (1 + e / 100) for c, e in zip(steps, errors)]
+        dnl = [(gains[n + 1] - gains[n]) / (base * (steps[n + 1] - steps[n]) / 64) - 1 for n in range(63)]
+        print(f"{run.name} (region {region}, base {base}): gain error at each code, %")
+        for c, e in zip(steps, errors):
+            print(f"  code {128 * region + c:3d} (step {c:3d}): {e:+.4f}")
+        low, high = min(dnl), max(dnl)
+        print(f"  step DNL (over two steps): lowest {low:+.4f} (steps {steps[dnl.index(low)]}-{steps[dnl.index(low)] + 2}), "
+              f"highest {high:+.4f} (steps {steps[dnl.index(high)]}-{steps[dnl.index(high)] + 2})")
+        summary.append(f"{run.name}: gain error {min(errors):+.4f} .. {max(errors):+.4f} %, "
+                       f"step DNL {low:+.4f} .. {high:+.4f}")
+    print("summary:")
+    print("\n".join("  " + line for line in summary))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))
