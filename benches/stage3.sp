@@ -9,7 +9,8 @@
 * The unit enables and the input change 50 ns before cycle A, inside p2, where a group driver holds
 * gi = 0 and gv = 1 whatever its enable; the trim enables change 20 ns into cycle A, inside p1,
 * where a trim bit's driver holds gi = 0 and gv = 1 whatever its enable.
-* Enables are plain sources (this block bench does not use the RTL decoder).
+* Enables are plain sources (this block bench does not use the RTL decoder). Under signoff
+* (signoff/stage3.toml) the array hacstep_array3 is its extracted layout.
 * Figures: g_l0_err_pct, g_l1_err_pct, g_l8_err_pct, g_l96_err_pct = 100 (G/G_ideal - 1) at
 * L = 0, 1, 8, 96 with trim 16, G_ideal = 1 + L/95; trim_lsb_pct = mean change of Cf3 per trim
 * LSB relative to Cf3 at t = 16, from G at L = 0 and t = 0, 16, 31 (ideal 0.125 %).
@@ -17,8 +18,12 @@
 .include ../cells/hacstep_ota.sp
 .include ../cells/hacstep_cmfb.sp
 .include ../cells/hacstep_switch.sp
-.include ../cells/hacstep_trim.sp
+.include ../cells/hacstep_array3.sp
 .include ../cells/hacstep_stage3.sp
+* The array's series trim caps have 14 inner nets with no DC path (cmim has none): one global
+* shunt, as every deck of the project has (design review DR-9). 1 TOhm from every node to ground
+* leaks 0.25 pA at a summing node: 2.5e-20 C over a 100 ns phase, 1e-7 of a sample's charge.
+.option rshunt=1e12
 
 .param vcmi_v=0.25
 vdd  vdd  0 {vdd}

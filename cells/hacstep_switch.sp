@@ -5,8 +5,7 @@
 *   hacstep_drv    per-group switch driver (one for both sides of a group)
 *   hacstep_phbuf  phase buffer: a phase and its complement, on vdd
 *   hacstep_grp    one enable group's switches and driver, both sides (the stages' repeated group)
-*   hacstep_cu2x8, hacstep_cu3x8, hacstep_cu3x8f, hacstep_cu2x8f: 8-unit cells
-*   hacstep_ctq, hacstep_ctp: series quad / pair of the small trim unit Ct
+*   hacstep_cu2x8  stage 2's 8-unit cell (stage 3's units are in its array, hacstep_array3.sp)
 * Switch choice (ss, -20 C, 1.08 V; Ron of W = 1 um, 10 mV across, gates at the rails, measured
 * in build/stages/ron.sp): NMOS L = 0.5 um 38 k at 0.6 V, 143 k at 0.65 V; PMOS L = 0.25 um 38 k at
 * 0.6 V, 11 k at 0.75 V; the TG with Wn = Wp = W is at most 19 kOhm*um/W over 0.2..1.0 V (worst at
@@ -88,25 +87,9 @@ xin bn in  gi gib vdd vss hacstep_tg w={wi} ng={ngi}
 xvn bn vcm gv gvb vdd vss hacstep_tg w={wv} ng={ngv}
 .ends hacstep_grp
 
-* ---- 8-unit cells ----
-* Cu3 = 5 fF: 1.775 um square, 1.5 fF/um2 x 3.151 um2 + 40 aF/um x 7.1 um = 5.01 fF
-* hacstep_cu3x8: a switched thermometer group, 8 separate instances (8 mismatch draws)
-.subckt hacstep_cu3x8 top bot
-xc0 top bot cap_cmim w=1.775u l=1.775u
-xc1 top bot cap_cmim w=1.775u l=1.775u
-xc2 top bot cap_cmim w=1.775u l=1.775u
-xc3 top bot cap_cmim w=1.775u l=1.775u
-xc4 top bot cap_cmim w=1.775u l=1.775u
-xc5 top bot cap_cmim w=1.775u l=1.775u
-xc6 top bot cap_cmim w=1.775u l=1.775u
-xc7 top bot cap_cmim w=1.775u l=1.775u
-.ends hacstep_cu3x8
-* hacstep_cu3x8f: 8 units of a fixed bank (base, Cf3), one instance m = 8: one mismatch draw of a
-* single unit, i.e. sqrt(8) x pessimistic for the cell; the bank is 11..12 such cells
-.subckt hacstep_cu3x8f top bot
-xc top bot cap_cmim w=1.775u l=1.775u m=8
-.ends hacstep_cu3x8f
-* Cu2 = 10 fF: 2.53 um square, 1.5 x 6.401 + 0.04 x 10.12 = 10.01 fF
+* ---- 8-unit cell of stage 2 ----
+* Cu2 = 10 fF: 2.53 um square, 1.5 x 6.401 + 0.04 x 10.12 = 10.01 fF; eight separate instances
+* (eight mismatch draws). Stage 3's units live in its array cell (cells/hacstep_array3.sp).
 .subckt hacstep_cu2x8 top bot
 xc0 top bot cap_cmim w=2.53u l=2.53u
 xc1 top bot cap_cmim w=2.53u l=2.53u
@@ -117,38 +100,3 @@ xc5 top bot cap_cmim w=2.53u l=2.53u
 xc6 top bot cap_cmim w=2.53u l=2.53u
 xc7 top bot cap_cmim w=2.53u l=2.53u
 .ends hacstep_cu2x8
-.subckt hacstep_cu2x8f top bot
-xc top bot cap_cmim w=2.53u l=2.53u m=8
-.ends hacstep_cu2x8f
-
-* ---- small trim unit Ct and its series forms ----
-* Ct = 1.205 um square (kit minimum: 1.14 um side, 1.3 um2): 1.5 x 1.452 + 0.04 x 4.82 = 2.371 fF
-* = 4 trim LSB (LSB = 0.125 % of 95 Cu3 = 0.595 fF; Ct/4 = 0.593 fF).
-* Series forms: each cap's top plate (PLUS) faces the end "top"; an inner node carries one bottom
-* plate to the substrate (estimate 0.1 fF: cmim bottom plate and a short Metal5 route), which
-* lowers the pair and the quad below Ct/2 and Ct/4.
-* Measured (build/stages/t_trimc.sp, tt): pair -2 %, quad -9 % (0.537 fF for 0.593).
-* DC path: 1 TOhm across each unit, so the inner nodes have a DC solution; over a 100 ns phase it
-* leaks T/(R*Ct) = 4e-5 of a unit's charge, nothing at the 0.125 % LSB's scale.
-.subckt hacstep_ctp top bot vss
-xc1 top m1 cap_cmim w=1.205u l=1.205u
-xc2 m1 bot cap_cmim w=1.205u l=1.205u
-r1 top m1 1e12
-r2 m1 bot 1e12
-* estimate: inner node to substrate
-cw1 m1 vss 0.1f
-.ends hacstep_ctp
-.subckt hacstep_ctq top bot vss
-xc1 top m1 cap_cmim w=1.205u l=1.205u
-xc2 m1 m2 cap_cmim w=1.205u l=1.205u
-xc3 m2 m3 cap_cmim w=1.205u l=1.205u
-xc4 m3 bot cap_cmim w=1.205u l=1.205u
-r1 top m1 1e12
-r2 m1 m2 1e12
-r3 m2 m3 1e12
-r4 m3 bot 1e12
-* estimate: inner nodes to substrate
-cw1 m1 vss 0.1f
-cw2 m2 vss 0.1f
-cw3 m3 vss 0.1f
-.ends hacstep_ctq
