@@ -42,13 +42,54 @@ logic: build/rtl/hacstep_decoder_tb.vvp
 	vvp -n build/rtl/hacstep_decoder_tb.vvp
 	yosys -q -p 'read_slang rtl/hacstep_decoder.sv; synth -top hacstep_decoder; check -assert; stat'
 
+# The typ code ramp over the five corners, or over mismatch samples (SAMPLES, by count, from SEED, at
+# CORNER): the gain error of each code and the lowest and highest step DNL of each run. Outside CI, for
+# time (a region is about 12 min on one thread); REGIONS narrows the regions, J the cores.
+REGIONS ?= 0,1,2,3
+SAMPLES ?= 8
+SEED    ?= 7
+CORNER  ?= tt
+J       ?= 4
+corners: rtl
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at region=$(REGIONS) -j $(J) --out build/corners; \
+	  status=$$?; python3 scripts/ramp.py build/corners && exit $$status
+
+mc: rtl
+	$(SIGNOFF) sim $(CONFIG) typ --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) --at region=$(REGIONS) -j $(J) --out build/mc; \
+	  status=$$?; python3 scripts/ramp.py build/mc && exit $$status
+
+# The drawn core (layout/$(CORE).py, on the kit's PCells): draw it (the array alone, $(CORE).gds, and
+# the whole drawn stage, $(CORE)_core.gds), the kit's KLayout DRC of each on one thread (--mp only
+# splits the deck; --density_thr sets the threads), then LVS and C-only extraction of the listed
+# leaf through signoff (signoff/$(CORE).toml) and the picture docs/layout_$(CORE).png. GDS, DRC and
+# extraction stay in build/.
+CORE ?= stage3
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE3_GDS=build/layout/$(CORE).gds \
+	    STAGE3_CORE_GDS=build/layout/$(CORE)_core.gds STAGE3_PNG=docs/layout_$(CORE).png klayout -zz -r layout/$(CORE).py
+	rm -rf build/layout/drc_$(CORE) build/layout/drc_$(CORE)_core
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/$(CORE).gds \
+	    --topcell=hacstep_array3 --run_dir=build/layout/drc_$(CORE) --mp=1 --density_thr=1 --no_density
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/$(CORE)_core.gds \
+	    --topcell=hacstep_stage3 --run_dir=build/layout/drc_$(CORE)_core --mp=1 --density_thr=1 --no_density
+	$(SIGNOFF) extract signoff/$(CORE).toml
+
+# The drawn stage-3 GDS files alone (no DRC, no picture): what the sign-off's drawn checks and the
+# benches' extraction read.
+build/layout/stage3.gds build/layout/stage3_core.gds: layout/stage3.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE3_GDS=build/layout/stage3.gds \
+	    STAGE3_CORE_GDS=build/layout/stage3_core.gds klayout -zz -r layout/stage3.py
+
 # Not built yet: each stands in signoff/pending.
-corners mc layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
-# The project's test: the decoder's bench, then the whole sign-off.
-test: rtl build/rtl/hacstep_decoder_tb.vvp
+# The project's test: the decoder's bench, then the whole sign-off: stage 3's drawn core
+# (signoff/stage3.toml: DRC, LVS, extraction, its own rows) and the whole PGA (signoff/hacstep.toml).
+test: rtl build/rtl/hacstep_decoder_tb.vvp build/layout/stage3.gds
 	vvp -n build/rtl/hacstep_decoder_tb.vvp
+	$(SIGNOFF) run signoff/stage3.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
