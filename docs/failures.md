@@ -97,12 +97,101 @@ command, corner and date; runs in build/ are not committed.
 - Fix: .ci/run matches the first two words; checked by running the fixed script on a clean clone
   with that run's output replayed in place of `make test` (exit 0), not by a second full run.
 
+## Settling 0.060 % at ff_hot: the memory of the previous sample
+- What failed: row settling, 0.060 % at ff_hot against 0.05 (run A, 2026-12-22); the review of the
+  landed work (issue 6) found the error of both signs the same way and growing stage by stage, and
+  stage 3's output holding about 0.47 of the previous sample while it sampled.
+- Cause: the 2 um output short of each stage did not reset the OTA: the first-stage outputs o1a/o1b
+  and the Miller caps kept the previous sample's differential state through the sampling phase, so
+  each amplify phase started from the previous sample instead of from zero (the earlier entry "The
+  output short kept a trace of the previous sample" had seen the same trace in stage 3's gain).
+  Split at ff_hot on f715086 (benches helper, build/benches/sprobe_*): a + sample after a - sample
+  read 636 uV (0.064 % of full scale) below one after a +, 490 uV of it stage 3's own, 78 uV stage
+  2's and 68 uV stage 1's; leakage over the stretched reference's long phases was about 0.008 %
+  (a twentyfold stretch moved Vfinal(+) by 80 uV against the tenfold one).
+- Fix: a 10 um TG across o1a-o1b inside the OTA, closed in the stage's sampling phase (new OTA
+  ports rs rsb, driven by each stage's buffered sampling phase). Settling with nothing else changed:
+  tt 0.029 -> 0.0019 %, ff_hot 0.060 -> 0.0076 % (`signoff sim signoff/hacstep.toml settle --corner tt`
+  and `--corner ff_hot`, commit b6ba604, 2026-12-23 03:22 UTC).
+
+## The noise row read at a broken operating point
+- What failed: the first cut's noise figures (169-187 uV, run A) and the loops bench's stage 3 at
+  code 511 at ff_cold (loop gain -17 dB at 10 kHz, no margin read).
+- Cause: the static benches tied each summing node to vcmi through 1 GOhm; the input pair's gate
+  leakage (about 90 pA a node at ff_cold) lifted the nodes 40-90 mV, and with the new, wider pair
+  61 mV at tt. Stage 1's summing nodes sat at 0.292 V and its outputs at 0.146 V in the held
+  amplify phase of the noise bench (tt, 85 C), and stage 3 at code 511 settled railed at ff_cold
+  (outputs 1.199 and 0.015 V) (benches helper, build/benches/loops_op_ff_cold_511_p2, 2026-12-23).
+- Fix: the summing nodes' DC paths are 1 MH inductors (a short at DC, noiseless, 63 GOhm at
+  10 kHz; benches/pgadeck.py); the OTA bench's DC laws go through 1 MOhm. On the first cut's cells
+  the corrected fixture reads 181.3 uV at tt, not 170.2: the earlier figures were low.
+
+## The loop bench's own sign test, and a margin printed as 0
+- What failed: the loops bench printed 0 for stage 2 at code 511 at ff_cold, a real miss of about
+  54 deg read by hand (run A).
+- Cause: a margin it could not read (the phase at 10 kHz outside its window, or no crossover)
+  was printed as 0, which the row took as a figure.
+- Fix: the negative-feedback test accepts -150 to +30 deg at 10 kHz and follows the phase down from
+  there; a margin that can't be read prints its reason and no figure, and the run exits 1.
+
+## The differential loop read from one half of a no longer symmetric stage
+- What failed: with stage 3's array extracted, the loops bench could not read stage 3's
+  differential margin at tt: its loop gain read -1121 at 1 kHz, a positive loop, at both codes
+  (`signoff sim signoff/hacstep.toml loops --corner tt`, 2026-12-23 05:30 UTC).
+- Cause: the bench combined Tian's two runs from the p half's node and probe current alone. The
+  drawn array's halves differ by a few fF (sp 153 fF of wiring, sn 147 fF), so at low frequency the
+  common-mode loop's large gain leaked into the p half's reading; with the schematic array (exactly
+  symmetric) the same reading was right (+9503 at 1 kHz, deck build/lead/x_sch.sp).
+- Fix: the bench reads the halves' difference for the differential loop and their mean for the
+  common-mode loop (benches/loops.py): +9280 at 1 kHz, -16 deg, with the extracted array.
+
+## Noise of the folded cascode's current sources
+- What failed: the noise row, 169-187 uV against 150 (run A); the stage-1 OTA term alone was
+  114 uV at tt against the plan's 57.
+- Cause: the fold sinks and upper sources ran at about the input pair's gm/ID and added 1.7 times
+  its noise power; the second stage and Rz added a third of the OTA's output noise.
+- Fix: degenerated sinks (0.1 V of rppd, the vbn reference the same), upper sources at gm/ID 9,
+  the first stage at 1.43x current with Cc 2.53 pF, second-stage NMOS at gm/ID 13.5, stage 1's OTA
+  at scale 2 with Cu1 550 fF and a 1.5 pF differential output cap: 125.0 uV at tt
+  (`signoff sim signoff/hacstep.toml noise --corner tt`, 2026-12-23 05:24 UTC), 131.0 uV at ff
+  (docs/blocks/ota.md). The issue's own budget (120 uV at tt, 130 at every corner) is missed by
+  5 uV at tt and 1 uV at ff: no power was left to scale stage 1 further.
+
+## The OTA bench's operating point at ss_cold
+- What failed: under the sign-off the OTA bench's operating point failed at ss_cold ("Transient op
+  failed, timestep too small"), so a0, tail margin, swing and four i2 samples read nothing (run A).
+- Cause: the bench's DC laws (summing nodes, cmfb) went through 1e12 H inductors; Newton and the
+  pseudo-transient fallback both failed with them at ss_cold.
+- Fix: the DC laws go through 1 MOhm (open at the analysed frequencies for these nodes' charge, and
+  stiff against the pair's gate leakage): every corner and all 40 mismatch samples read.
+
+## The output common mode still settling at the first read
+- What failed: at tt the output CM at the ADC instants of cycles 1 to 8 was -319, -160, -81, -41,
+  -20, -9, -3, -0.5 mV from vcm, and the benches read their first code at cycles 4 and 5 (review of
+  the landed work, issue 6).
+- Cause: the CMFB's control nodes were started by a fixed .ic of 0.35 V, not at their corner's
+  steady value, and the refresh caps remove only half the error a cycle.
+- Fix: a start-up aid in the benches (benches/pga.inc, not part of the macro): a 1 mS ideal
+  conductance holds each control node to the SC CMFB's own law for the first 1.25 cycles. The
+  output CM is within 0.02 mV of its steady value at cycle 4 (tt, build/benches/cmstart_tt_aid).
+
+## Layout: couplings of the first floorplans of the stage-3 array
+- What failed: with p and n rows alternating, the TopMetal1 strips' edges coupled sp to sn by
+  75 fF; with base and Cf tracks side by side in a row, the base plates (which follow the input in
+  ps) coupled to Cf's (at vcm) by 122 fF a side, all of it stage 2's load; outp and outn tracks side
+  by side coupled 66 fF.
+- Cause: long parallel edges between nets of opposite side or phase.
+- Fix: rows in side runs p3 n6 p6 n6 p3 with 1.5 um more at each p-n boundary (sp-sn 16 fF), the
+  base's and Cf's places as one run each with their tracks never side by side, and vcm between the
+  two outputs' tracks (5.7 fF) (docs/blocks/layout.md).
+
+## Layout: the DRC that was to run on one thread ran on eight
+- What failed: `make layout`'s DRC was meant to run on one thread (signoff notes).
+- Cause: the kit's run_drc.py --mp=1 only splits the deck; its log said "Klayout will use 8
+  thread(s)".
+- Fix: --density_thr=1 as well.
+
 ## Still open (each in signoff/pending)
-- Noise 169-187 uV against 150 at 85 C: the stage-1 OTA term is 114-130 uV against the plan's
-  70 uV. Cause as far as known: the folded cascode's current sources and boosters add more noise than
-  the plan's excess factor of 1.6. Fix not made yet: rescale the first stage (gm1 and Cc together).
-- Settling 0.060 % at ff_hot against 0.05: cause not found yet.
-- OTA loop margin at ff_cold: stage 2 at code 511 about 54 deg; stage 3 at code 511 not read (its
-  held operating point leaves the loop gain under unity); cause not found yet.
-- The OTA bench's operating point fails at ss_cold under the sign-off's header, though it converged
-  in the block's hand runs; cause not found yet.
+- The stage-3 OTA is not drawn, so stage 3 is not a drawn leaf yet: base_gain and settling run on
+  the extracted array with the rest of stage 3 as a schematic.
+- The error model, the decoder's flow and the datasheet (issue 7).
