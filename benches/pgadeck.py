@@ -250,17 +250,19 @@ def dc_paths(k, text):
     """A copy of stage k with the DC paths that its clocked nodes lack in a static analysis.
 
     In a held amplify phase the summing nodes float and the SC CMFB's control node holds only
-    charge. The copy ties each summing node to vcmi through a 1 MH inductor (a short at DC, 63 GOhm
-    at 10 kHz; noiseless) and the control node to the SC CMFB's own DC law (outCM - vcm = cmfb -
-    vbcm) through a noiseless 1 GOhm, open above about 1 kHz (1 pF). Neither changes a loop or a
-    noise in the band the benches read (10 kHz up). The summing nodes had 1 GOhm too, which was
-    not stiff: at ff_cold the input pair's gate leakage (about 90 pA a node) lifted them 90 mV
-    above vcmi, and stage 3 at code 511 found a railed operating point (outputs 1.199 and 0.015 V,
-    its loop gain -17 dB at 10 kHz; build/benches/loops_op_ff_cold_511_p2, 2026-12-23).
+    charge. The copy ties each summing node to vcmi through a noiseless 100 MOhm and the control
+    node to the SC CMFB's own DC law (outCM - vcm = cmfb - vbcm) through a noiseless 1 GOhm. With
+    the summing nodes' 1.5-4.8 pF the 100 MOhm corner is at 0.3-1 kHz, a decade under the 10 kHz
+    where the benches start to read (at most 6 deg of phase there), and the input pair's gate
+    leakage (about 90 pA a node at ff_cold) moves a node by 9 mV. 1 GOhm was not stiff: the
+    leakage lifted the nodes 90 mV at ff_cold, and stage 3 at code 511 found a railed operating
+    point (build/benches/loops_op_ff_cold_511_p2, 2026-12-23). 1 MH inductors, tried next, made
+    the operating point fail at ss_cold into a transient one that left stages 1 and 3 railed
+    (CI run of 2026-12-23; build/lead/opfix/lp).
     """
     nodes, _ = ota_nodes(text)
     extra = [f"* DC paths of the static test copy (benches/pgadeck.py), not part of stage {k}",
-             f"ldcp_{k} {nodes['inp']} vcmi 1e6", f"ldcn_{k} {nodes['inn']} vcmi 1e6",
+             f"rdcp_{k} {nodes['inp']} vcmi 1e8 noisy=0", f"rdcn_{k} {nodes['inn']} vcmi 1e8 noisy=0",
              f"bdcq_{k} dcq_{k} vss v = v(vbcm) + (v({nodes['outp']}) + v({nodes['outn']}))/2 - v(vcm)",
              f"rdcq_{k} {nodes['cmfb']} dcq_{k} 1e9 noisy=0"]
     return re.sub(r"(?im)^\.ends\b", "\n".join(extra) + "\n.ends", text, count=1)

@@ -26,7 +26,7 @@ def main(out):
     benches = {}
     for run in sorted(out.glob("**/spec/*/*/cells.spice")):
         folder = run.parent
-        end = max(path.stat().st_mtime for path in folder.iterdir())
+        end = max(path.lstat().st_mtime for path in folder.iterdir())  # lstat: a run's links may dangle in a fault's copy
         benches.setdefault((folder.parent.name, "fault " * ("faults" in folder.parts)), []).append(end - run.stat().st_mtime)
     if not benches:
         print("no bench runs found")
