@@ -9,9 +9,11 @@ sensors", sections 2 and 3): stage 1 sets the region, stage 2 steps codes 0 to 3
 steps codes 32 to 127 by 1/95 on top of stage 2 held at 95/64, so within a region one stage's gain
 changes at a time and every stage keeps a constant feedback factor.
 
-This is a first cut: every block is in transistors and the whole PGA runs at the five corners of
-the specification; the stage-3 layout, the error model, the decoder's flow and the datasheet are
-not built yet (signoff/pending lists every open item).
+Every block is in transistors and the whole PGA runs at the five corners of the specification.
+Stage 3 is drawn except its OTA (layout/stage3.py): its unit array is a drawn leaf whose C-only
+extraction every whole-circuit bench simulates, while the rest of stage 3 is still simulated from
+its schematic until the OTA is drawn. The error model, the decoder's flow and the datasheet are not
+built yet (signoff/pending lists every open item).
 
 ## Block diagram
 
@@ -30,12 +32,12 @@ not built yet (signoff/pending lists every open item).
 
 | block | file | what it is |
 |---|---|---|
-| bias | cells/hacstep_bias.sp | 10 uA into iref, wide-swing mirrors, cascode and CMFB biases |
-| OTA | cells/hacstep_ota.sp | PMOS-input folded cascode with regulated NMOS cascodes, NMOS common-source second stage, Miller Cc with an rppd nulling resistor; the CMFB acts on the first stage, so the one common-mode loop sets both stages' common mode |
+| bias | cells/hacstep_bias.sp | 10 uA into iref, degenerated NMOS reference, wide-swing mirrors, cascode and CMFB biases |
+| OTA | cells/hacstep_ota.sp | PMOS-input folded cascode (degenerated fold sinks, regulated NMOS cascodes, low-gm/ID upper sources), NMOS common-source second stage, Miller Cc with an rppd nulling resistor, a reset of the first-stage outputs in the sampling phase; scale parameter s (stage 1 uses 2); the CMFB acts on the first stage, so the one common-mode loop sets both stages' common mode |
 | CMFB | cells/hacstep_cmfb.sp | switched-capacitor CMFB: sense caps always on, refresh caps swapped each phase |
-| stages | cells/hacstep_stage1.sp, _stage2.sp, _stage3.sp (written by scripts/gen_stage*.py, `make cells`) | non-flip-around, bottom-plate sampling, constant feedback factor; unit arrays of 375 fF, 10 fF and 5 fF |
-| trim | cells/hacstep_trim.sp | 5-bit bank beside Cf3, 0.125 % steps, t = 16 nominal |
-| switch library | cells/hacstep_switch.sp | transmission gates (NMOS L 0.5 um, PMOS L 0.25 um), vcmi switches, group drivers, unit cells |
+| stages | cells/hacstep_stage1.sp, _stage2.sp, _stage3.sp (by hand) | non-flip-around, bottom-plate sampling, constant feedback factor; unit caps of 550 fF, 10 fF and 5 fF; one hacstep_grp (a group's driver and TGs) per enable group |
+| stage-3 array | cells/hacstep_array3.sp, layout/stage3.py | Cf3, base, binary, thermometer and the 5-bit trim (0.125 % steps, t = 16 nominal) of both sides with a ring of dummies: one subcircuit, one drawn common-centroid cell |
+| switch library | cells/hacstep_switch.sp | transmission gates (NMOS L 0.5 um, PMOS L 0.25 um), vcmi switches, group drivers, hacstep_grp, phase buffers, stage 2's 8-unit cell |
 | top | cells/hacstep.sp | bias and the three stages, with the plan's ports |
 | decoder | rtl/hacstep_decoder.sv | region, step, trim to the stage enables, loaded at the frame strobe; reset to code 0, trim 16 |
 
@@ -86,7 +88,8 @@ Set-up on a fresh machine of this kind (the EDA tools, the kit under $PDK_ROOT a
 the machine's):
 
     make typ      # the whole PGA at typical over the code ramp: 64 codes of each region
-    make test     # the decoder's own bench, then the whole sign-off: signoff run signoff/hacstep.toml
+    make test     # the decoder's bench, the stage-3 GDS, then both sign-offs:
+                  #   signoff run signoff/stage3.toml and signoff run signoff/hacstep.toml
 
 `signoff` is a tool this project needs: it is the project's sign-off, and the last line of
 `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
@@ -94,8 +97,13 @@ that failed stands in signoff/pending with its reason.
 
 Other targets: `make tables` (gm/ID tables, switch on-resistance and tail headroom; docs/tables.md),
 `make trim` (the production trim at typical), `make logic` (the decoder's bench over all 512 codes
-and a synthesis check), `make rtl` (the decoder for the benches' co-simulation). `make corners`,
-`make mc`, `make layout`, `make model` and `make datasheet` are not built yet and say so.
+and a synthesis check), `make rtl` (the decoder for the benches' co-simulation), `make layout
+CORE=stage3` (draws stage 3, the kit's KLayout DRC of the array and of the drawn stage on one
+thread, LVS and C-only extraction of the array through signoff/stage3.toml, and
+docs/layout_stage3.png), `make corners` (the typ ramp at the five corners; REGIONS=3 narrows it)
+and `make mc SEED=7 SAMPLES=N` (the typ ramp over N mismatch samples from that seed; CORNER=tt),
+each printing the gain error at each code and the lowest and highest step DNL (scripts/ramp.py),
+outside CI for time. `make model` and `make datasheet` are not built yet and say so.
 
 ## Benches
 
@@ -104,14 +112,20 @@ Plain ngspice decks where they can be (`benches/typ.sp`, `benches/power.sp`, `be
 probes and the noise sum are command benches in Python (`benches/*.py`) that build their decks on
 `benches/pga.inc` and run them through the sign-off's header and netlist. Every whole-circuit bench
 drives the enables through the decoder's RTL in d_cosim (Icarus), so the RTL is the one place the
-code mapping lives; the static benches (loops, noise) take the same RTL's levels for one code.
-The ADC's sampling instant is the fall of p2e, 1 ns before stage 3 opens its loop, and every bench
-reads the output there.
+code mapping lives; the static benches (loops, noise) take the same RTL's levels for one code. A
+bench builds the decoder itself on a fresh clone (`make rtl`). The ADC's sampling instant is the
+fall of p2e, 1 ns before stage 3 opens its loop, and every bench reads the output there.
+Transient benches start each CMFB's control node by an aid of the bench (benches/pga.inc) and
+read their first code at cycle 4, when the output common mode is within 1 mV of its steady value
+(0.85 mV at tt, 0.5 mV at ss_cold). Every deck has one global shunt (rshunt 1 TOhm, in
+signoff/hacstep.toml), the DC path of the drawn array's series-cap inner nets (design review DR-9).
 
 ## Documents
 
-- docs/review.md: the project's review table (design review DR-1 to DR-7 and the cases of the
+- docs/review.md: the project's review table (design review DR-1 to DR-11 and the cases of the
   second review of the plan), each with the test or run that answers it and its latest result.
 - docs/failures.md: each design failure met on the way, with its cause and fix.
 - docs/tables.md: the gm/ID and switch tables' summary and the switch decision (generated).
-- docs/blocks/ota.md, docs/blocks/stages.md: how the blocks work, their sizes and block-level runs.
+- docs/blocks/ota.md, docs/blocks/stages.md, docs/blocks/layout.md: how the blocks work, their
+  sizes and block-level runs; docs/layout_stage3.png: the drawn stage 3 (written by
+  layout/stage3.py, `make layout CORE=stage3`).

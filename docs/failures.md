@@ -191,6 +191,22 @@ command, corner and date; runs in build/ are not committed.
   thread(s)".
 - Fix: --density_thr=1 as well.
 
+## The operating point at the cold corners after the CMFB start-up aid
+- What failed: the CI run of 2026-12-23 (05:52-06:58 UTC, commit 07a912d): at ss_cold the trim's
+  bases and one boundary sample, at ff_cold three boundary samples stopped with "Transient op failed,
+  timestep too small" (trouble with node iref), and the loops bench at ss_cold read stages 1 and 3
+  dead (|T| at most -22 dB); verdict SIGNOFF FAIL.
+- Cause: two changes of the same round, each tried at tt and ff only. The transient benches had
+  lost the .ic on the CMFB control nodes (the start-up aid was to replace it), and without it the
+  operating point failed at the cold corners; the static benches' summing-node DC paths had become
+  1 MH inductors, with which the operating point at ss_cold fell to a transient one that left stages
+  1 and 3 railed (outputs at 1.08 V).
+- Fix: the .ic is back beside the aid (the output CM at the first read is then 0.85 mV from its
+  steady value at tt and 0.5 mV at ss_cold), and the summing nodes' DC paths are 100 MOhm noiseless
+  resistors (9 mV of leakage shift at ff_cold): trim at ss_cold 0.017-0.055 %, loops at ss_cold
+  88.6-97.0 deg, settling at ff_cold 0.0017 % (`signoff sim ... --corner`, 07:03-07:07 UTC), and the
+  operating point of ff_cold's boundary sample 4 converges by dynamic gmin (build/lead/opfix).
+
 ## Still open (each in signoff/pending)
 - The stage-3 OTA is not drawn, so stage 3 is not a drawn leaf yet: base_gain and settling run on
   the extracted array with the rest of stage 3 as a schematic.
