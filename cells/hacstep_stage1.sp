@@ -1,10 +1,13 @@
 * hacstep_stage1: first gain stage of Hacstep, the region gain (IHP SG13G2, sg13_lv). Hand-written.
 * G1 = (2 + e_0 + e_1 + 2 e_2) / 2: region r0 000 -> 1, r1 001 -> 1.5, r2 011 -> 2, r3 111 -> 3.
-* Cu1 = 550 fF (19.1 um square cmim: 1.5 x 364.8 + 0.04 x 76.4 = 550.3 fF): stage-1 kT/C at code
-* 511 is 2kT C_node / Cs1^2 with C_node ~8 Cu1 + Cp: 66.7 uV at tt 85 C, 70.8 uV at ff (cap_bcs)
-* (the first cut's 375 fF: 79.4). 600 fF read 63.6 / 67.5 uV but raised the settling error at
-* ss_cold from 0.0246 to 0.0412 % (the input's sampling tau, 2.9 kOhm x C, is in the 5 MS/s run
-* and not in the stretched reference; build/ota4/sig_settle_ss_cold_v1, _v2).
+* Cu1 = 576 fF (19.55 um square cmim: 1.5 x 382.2 + 0.04 x 78.2 = 576.4 fF): stage-1 kT/C at code
+* 511 is 2kT C_node / Cs1^2 with C_node ~8 Cu1 + Cp; the whole input noise at ff 85 C must stay at
+* or under 130 uV (issue 6's budget). 550 fF read 66.7 uV at tt and 70.8 uV at ff, and the whole
+* sum 130.4 uV at ff; 576 fF reads 69.0 uV at ff and the sum 129.2 uV (signoff sim noise --corner
+* ff_hot, 2026-12-23). Cu1 is bounded by settling: the input's sampling tau, 2.9 kOhm x C, is in the
+* 5 MS/s run and not in the stretched reference, so the settling error at ss_cold grows with it:
+* 0.0246 % at 550 fF, 0.0317 % at 576 fF (signoff sim settle --corner ss_cold, 2026-12-23), 0.0412 %
+* at 600 fF. (The first cut's 375 fF: 79.4 uV.)
 * Stage 1 samples the pixel-side input on p1 and amplifies on p2 (ps = p1, pse = p1e, pa = p2).
 * Non-flip-around, bottom-plate sampling, constant feedback factor (architecture.md, "One stage"):
 *   ps: enabled units' bottom plates take the input; the summing nodes go to vcmi through NMOS
@@ -24,9 +27,9 @@
 * Switch sizing at ss_cold (TG 19 kOhm*um/W worst over 0.3..0.9 V; NMOS L = 0.13 um at vcmi
 *   2.33 kOhm*um), every width 1.5x the first cut's with Cu1:
 *   input TGs 7.5 um per unit: all six units in r3 = 45 um = 0.42 kOhm, so
-*     tau = (2.5k + 0.42k) x 3.3 pF = 9.6 ns, ~10 tau in the 97.5 ns phase (architecture.md:
+*     tau = (2.5k + 0.42k) x 3.46 pF = 10.1 ns, ~9.6 tau in the 97.5 ns phase (architecture.md:
 *     a linear gain error of ~0.01 %, common to the regions, which the trim removes);
-*   vcm TGs 18 um per unit: Ron*C = 0.58 ns, in the amplify loop (<= 1/(2 pi 5 x 30 MHz) =
+*   vcm TGs 18 um per unit: Ron*C = 0.61 ns, in the amplify loop (<= 1/(2 pi 5 x 30 MHz) =
 *     1.06 ns); the Cf-to-output TG 64 um: its channel's thermal noise, in series with Cf, was
 *     9 % of the stage's output noise at 36 um (noise bench, tt 85 C, build/ota4/sig_noise_tt2).
 .subckt hacstep_stage1 vdd vss inp inn outp outn vcm vcmi ps pse pa pae e_0 e_1 e_2
@@ -59,26 +62,26 @@ xg_e2 bot_e2p bot_e2n inp inn vcm e_2 ps pab vdd vss hacstep_grp wi=15u ngi=2 wv
 + wn=3u wp=6u
 
 * ==== side p: input inp, summing node sp (OTA inn), Cf from sp to outp ====
-* summing node to vcmi, opened on pse: C_node ~ 4.8 pF (8 Cu1, wiring, OTA gates);
-* 36 um at L = 0.13 um = 65 Ohm at ss_cold -> 0.31 ns; 6 fingers, inner drain on sp
+* summing node to vcmi, opened on pse: C_node ~ 5.0 pF (8 Cu1, wiring, OTA gates);
+* 36 um at L = 0.13 um = 65 Ohm at ss_cold -> 0.33 ns; 6 fingers, inner drain on sp
 xtopp sp vcmi psebuf vss hacstep_nsw w=36u ng=6
 * base, 2 Cu1 (always enabled)
-xcbp0 sp bot_basep cap_cmim w=19.1u l=19.1u
-xcbp1 sp bot_basep cap_cmim w=19.1u l=19.1u
-* base switches: input 15 um (7.5 um a unit), vcm 36 um = 0.53 kOhm x 1.1 pF = 0.58 ns (in the loop)
+xcbp0 sp bot_basep cap_cmim w=19.55u l=19.55u
+xcbp1 sp bot_basep cap_cmim w=19.55u l=19.55u
+* base switches: input 15 um (7.5 um a unit), vcm 36 um = 0.53 kOhm x 1.15 pF = 0.61 ns (in the loop)
 xibp bot_basep inp psbuf psb vdd vss hacstep_tg w=15u ng=2
 xvbp bot_basep vcm pabuf pab vdd vss hacstep_tg w=36u ng=4
 * switched units: e_0 1 Cu1, e_1 1 Cu1, e_2 2 Cu1
-xc_e0p_0 sp bot_e0p cap_cmim w=19.1u l=19.1u
-xc_e1p_0 sp bot_e1p cap_cmim w=19.1u l=19.1u
-xc_e2p_0 sp bot_e2p cap_cmim w=19.1u l=19.1u
-xc_e2p_1 sp bot_e2p cap_cmim w=19.1u l=19.1u
+xc_e0p_0 sp bot_e0p cap_cmim w=19.55u l=19.55u
+xc_e1p_0 sp bot_e1p cap_cmim w=19.55u l=19.55u
+xc_e2p_0 sp bot_e2p cap_cmim w=19.55u l=19.55u
+xc_e2p_1 sp bot_e2p cap_cmim w=19.55u l=19.55u
 * Cf1: 2 Cu1
-xcfp0 sp cfp cap_cmim w=19.1u l=19.1u
-xcfp1 sp cfp cap_cmim w=19.1u l=19.1u
-* Cf to the output: in the loop, 64 um = 0.3 kOhm x 1.1 pF = 0.33 ns (noise, above)
+xcfp0 sp cfp cap_cmim w=19.55u l=19.55u
+xcfp1 sp cfp cap_cmim w=19.55u l=19.55u
+* Cf to the output: in the loop, 64 um = 0.3 kOhm x 1.15 pF = 0.35 ns (noise, above)
 xfop cfp outp pabuf pab vdd vss hacstep_tg w=64u ng=8
-* Cf to vcm in ps: resets Cf only (not in a loop), 18 um = 1.06 kOhm x 1.1 pF = 1.2 ns
+* Cf to vcm in ps: resets Cf only (not in a loop), 18 um = 1.06 kOhm x 1.15 pF = 1.2 ns
 xfvp cfp vcm psbuf psb vdd vss hacstep_tg w=18u ng=2
 * estimates: bottom plates to the substrate (cmim bottom plate over 365 um2, ~7 fF a unit, and
 * route), Cf's outer plate and its route to the output switch, the summing-node route (top plates
@@ -92,16 +95,16 @@ cwsp sp vss 100f
 
 * ==== side n: input inn, summing node sn (OTA inp), Cf from sn to outn ====
 xtopn sn vcmi psebuf vss hacstep_nsw w=36u ng=6
-xcbn0 sn bot_basen cap_cmim w=19.1u l=19.1u
-xcbn1 sn bot_basen cap_cmim w=19.1u l=19.1u
+xcbn0 sn bot_basen cap_cmim w=19.55u l=19.55u
+xcbn1 sn bot_basen cap_cmim w=19.55u l=19.55u
 xibn bot_basen inn psbuf psb vdd vss hacstep_tg w=15u ng=2
 xvbn bot_basen vcm pabuf pab vdd vss hacstep_tg w=36u ng=4
-xc_e0n_0 sn bot_e0n cap_cmim w=19.1u l=19.1u
-xc_e1n_0 sn bot_e1n cap_cmim w=19.1u l=19.1u
-xc_e2n_0 sn bot_e2n cap_cmim w=19.1u l=19.1u
-xc_e2n_1 sn bot_e2n cap_cmim w=19.1u l=19.1u
-xcfn0 sn cfn cap_cmim w=19.1u l=19.1u
-xcfn1 sn cfn cap_cmim w=19.1u l=19.1u
+xc_e0n_0 sn bot_e0n cap_cmim w=19.55u l=19.55u
+xc_e1n_0 sn bot_e1n cap_cmim w=19.55u l=19.55u
+xc_e2n_0 sn bot_e2n cap_cmim w=19.55u l=19.55u
+xc_e2n_1 sn bot_e2n cap_cmim w=19.55u l=19.55u
+xcfn0 sn cfn cap_cmim w=19.55u l=19.55u
+xcfn1 sn cfn cap_cmim w=19.55u l=19.55u
 xfon cfn outn pabuf pab vdd vss hacstep_tg w=64u ng=8
 xfvn cfn vcm psbuf psb vdd vss hacstep_tg w=18u ng=2
 * estimates, as side p

@@ -154,8 +154,11 @@ command, corner and date; runs in build/ are not committed.
   the first stage at 1.43x current with Cc 2.53 pF, second-stage NMOS at gm/ID 13.5, stage 1's OTA
   at scale 2 with Cu1 550 fF and a 1.5 pF differential output cap: 125.0 uV at tt
   (`signoff sim signoff/hacstep.toml noise --corner tt`, 2026-12-23 05:24 UTC), 131.0 uV at ff
-  (docs/blocks/ota.md). The issue's own budget (120 uV at tt, 130 at every corner) is missed by
-  5 uV at tt and 1 uV at ff: no power was left to scale stage 1 further.
+  (docs/blocks/ota.md); the CI of 07a912d read 130.4 uV at ff_hot. Then Cu1 576 fF (19.55 um):
+  123.8 uV at tt and 129.2 uV at ff_hot, settling at ss_cold 0.0317 % (`signoff sim ... noise /
+  settle`, 2026-12-23 07:51-08:01 UTC). The issue's own budget of 120 uV at tt is still missed by
+  4 uV: the stage-2 OTA term (58.4 uV against 50) would need that OTA at about 1.4 times its
+  current, and the power at tt (2.824 mW) leaves 0.18 mW under the issue's 3.0 mW.
 
 ## The OTA bench's operating point at ss_cold
 - What failed: under the sign-off the OTA bench's operating point failed at ss_cold ("Transient op

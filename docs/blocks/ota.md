@@ -69,10 +69,12 @@ Files: `cells/hacstep_bias.sp`, `cells/hacstep_ota.sp`, `cells/hacstep_cmfb.sp` 
   short. Memory of the previous sample (the settle bench's memory row, limit 0.02 %): 0.0004 % at
   ff_hot and 0.0014 % at ss_cold. Stage 1's output short is 20 µm (was 2 µm): with s = 2, Cc is 2 × 5.1 pF, and
   τ ≈ 2.5 pF × 3.4 kΩ = 8.5 ns, about 11 τ in the phase.
-- **Stage 1 by hand** (`cells/hacstep_stage1.sp`): Cu1 = 550 fF (19.1 µm square), stage-1 kT/C
-  66.7 µV at tt and 70.8 µV at ff (was 79.4). 600 fF gave 63.6 and 67.5 µV, but the settling
-  error at ss_cold rose from 0.0246 % to 0.0412 %: the input's sampling τ, (2.5 kΩ + 0.42 kΩ)
-  × C, is in the 5 MS/s run and not in the stretched reference. Every unit is a separate
+- **Stage 1 by hand** (`cells/hacstep_stage1.sp`): Cu1 = 576 fF (19.55 µm square), stage-1 kT/C
+  65.0 µV at tt and 69.0 µV at ff (550 fF: 66.7 and 70.8; the first cut: 79.4). 600 fF gave 63.6
+  and 67.5 µV, but the settling error at ss_cold rose from 0.0246 % (550 fF) to 0.0412 %; 576 fF
+  reads 0.0317 %: the input's sampling τ, (2.5 kΩ + 0.42 kΩ) × C, is in the 5 MS/s run and not in
+  the stretched reference. 576 fF is the smallest step that brings the whole sum at ff under the
+  issue's 130 µV (550 fF: 130.4 µV at ff_hot in CI). Every unit is a separate
   instance. The three enable groups use `hacstep_grp` (ph = ps, othb = pab). The OTA is the shared cell at s = 2, on a continuation line (`+ s=2`), so
   the instance line still ends in `hacstep_ota` for pgadeck's parser. Switches are 1.5× the first
   cut's; the wire-load estimates stay in the cell (stage 1 is not drawn). Power at tt: see the
@@ -138,7 +140,7 @@ Under mismatch: swing_v reads 1.2 in one ss_hot sample (the row reads the nomina
 spreads −14.4 … +10.7 mV over the 40 samples (σ 3.3–3.8 mV).
 
 Whole PGA (the sign-off's benches, `--out build/ota4/...`). The OTA and bias are as in cells/ in
-every run. Stage 1 is marked by its Cu1 and its output cap; **550 fF / 1.5 pF is the one in cells/**.
+every run. Stage 1 is marked by its Cu1 and its output cap; **576 fF / 1.5 pF is the one in cells/** (from 08:15 UTC; 550 fF / 1.5 pF before).
 
 | run | command (corner) | stage 1 | time (UTC) | result |
 |---|---|---|---|---|
@@ -157,6 +159,11 @@ every run. Stage 1 is marked by its Cu1 and its output cap; **550 fF / 1.5 pF is
 | settle | `... settle --corner ss_cold` | 600 fF / 1.5 pF | 04:46–04:52 | error 0.0412 %, memory 0.0016 %, hold 1.09 ns |
 | settle | `... settle --corner ff_hot` | 550 fF / 1.0 pF | 04:25–04:32 | error 0.0048 %, memory 0.0004 %, hold 1.03 ns |
 | settle | `... settle --corner ss_hot` (older benches) | 550 fF / 1.0 pF | 04:21–04:26 | error 0.0247 %, hold 1.08 ns |
+| noise | `... noise --corner ff_hot` (lead, --out build/n/ff_hot) | **576 fF / 1.5 pF** | 07:51–07:55 | **129.18 µV**: ktc1 69.0, ota1 64.4, ktc2 49.9, ota2 58.2, ktc3 31.3, ota3 30.5 |
+| noise | `... noise --corner tt` (lead) | **576 fF / 1.5 pF** | 07:56–08:01 | **123.8 µV**: ktc1 65.0, ota1 61.0, ktc2 47.1, ota2 58.4, ktc3 29.7, ota3 29.4 |
+| settle | `... settle --corner ss_cold` (lead) | **576 fF / 1.5 pF** | 07:51–07:57 | error **0.0317 %**, memory 0.0017 %, hold 1.09 ns |
+| loops | `... loops --corner ff_cold` (lead) | **576 fF / 1.5 pF** | 07:56–08:13 | ota_pm 78.7 … 85.6° (stage 1 code 0 / 511: 81.4 / 80.2°; stage 2 code 511: 78.7°), cmfb_pm 71.4 … 77.4°, all twelve read |
+| power | `... power --corner tt` (lead) | **576 fF / 1.5 pF** | 07:56–07:59 | 2.824 mW |
 | power | `... power --corner tt` | 600 fF / 1.5 pF | 04:52–04:56 | 2.824 mW (first cut 1.785; 550 fF without the cap 2.822) |
 
 Noise shares at tt, final cells (the noise bench's print, build/ota4/sig_noise_tt_v3; % of each stage's
