@@ -159,11 +159,11 @@ every run. Stage 1 is marked by its Cu1 and its output cap; **576 fF / 1.5 pF is
 | settle | `... settle --corner ss_cold` | 600 fF / 1.5 pF | 04:46–04:52 | error 0.0412 %, memory 0.0016 %, hold 1.09 ns |
 | settle | `... settle --corner ff_hot` | 550 fF / 1.0 pF | 04:25–04:32 | error 0.0048 %, memory 0.0004 %, hold 1.03 ns |
 | settle | `... settle --corner ss_hot` (older benches) | 550 fF / 1.0 pF | 04:21–04:26 | error 0.0247 %, hold 1.08 ns |
-| noise | `... noise --corner ff_hot` (lead, --out build/n/ff_hot) | **576 fF / 1.5 pF** | 07:51–07:55 | **129.18 µV**: ktc1 69.0, ota1 64.4, ktc2 49.9, ota2 58.2, ktc3 31.3, ota3 30.5 |
-| noise | `... noise --corner tt` (lead) | **576 fF / 1.5 pF** | 07:56–08:01 | **123.8 µV**: ktc1 65.0, ota1 61.0, ktc2 47.1, ota2 58.4, ktc3 29.7, ota3 29.4 |
-| settle | `... settle --corner ss_cold` (lead) | **576 fF / 1.5 pF** | 07:51–07:57 | error **0.0317 %**, memory 0.0017 %, hold 1.09 ns |
-| loops | `... loops --corner ff_cold` (lead) | **576 fF / 1.5 pF** | 07:56–08:13 | ota_pm 78.7 … 85.6° (stage 1 code 0 / 511: 81.4 / 80.2°; stage 2 code 511: 78.7°), cmfb_pm 71.4 … 77.4°, all twelve read |
-| power | `... power --corner tt` (lead) | **576 fF / 1.5 pF** | 07:56–07:59 | 2.824 mW |
+| noise | `... noise --corner ff_hot` (--out build/n/ff_hot) | **576 fF / 1.5 pF** | 07:51–07:55 | **129.18 µV**: ktc1 69.0, ota1 64.4, ktc2 49.9, ota2 58.2, ktc3 31.3, ota3 30.5 |
+| noise | `... noise --corner tt` | **576 fF / 1.5 pF** | 07:56–08:01 | **123.8 µV**: ktc1 65.0, ota1 61.0, ktc2 47.1, ota2 58.4, ktc3 29.7, ota3 29.4 |
+| settle | `... settle --corner ss_cold` | **576 fF / 1.5 pF** | 07:51–07:57 | error **0.0317 %**, memory 0.0017 %, hold 1.09 ns |
+| loops | `... loops --corner ff_cold` | **576 fF / 1.5 pF** | 07:56–08:13 | ota_pm 78.7 … 85.6° (stage 1 code 0 / 511: 81.4 / 80.2°; stage 2 code 511: 78.7°), cmfb_pm 71.4 … 77.4°, all twelve read |
+| power | `... power --corner tt` | **576 fF / 1.5 pF** | 07:56–07:59 | 2.824 mW |
 | power | `... power --corner tt` | 600 fF / 1.5 pF | 04:52–04:56 | 2.824 mW (first cut 1.785; 550 fF without the cap 2.822) |
 
 Noise shares at tt, final cells (the noise bench's print, build/ota4/sig_noise_tt_v3; % of each stage's
