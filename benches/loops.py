@@ -58,7 +58,7 @@ def read(path, sign):
     difference (sign -1, the differential loop) or their mean (sign +1, the common-mode loop):
     with the drawn array the two halves differ by a few fF, and reading the p half alone let the
     common-mode loop's large low-frequency gain into the differential reading (stage 3 read
-    -1121 at 1 kHz against +9400 from the halves' difference; tt, build/lead, 2026-12-23)."""
+    -1121 at 1 kHz against +9400 from the halves' difference; tt, 2026-12-23)."""
     data = np.loadtxt(path)
     col = [data[:, 1 + 3 * n] + 1j * data[:, 2 + 3 * n] for n in range(4)]
     return data[:, 0], (col[0] + sign * col[2]) / 2, (col[1] + sign * col[3]) / 2

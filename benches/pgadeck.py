@@ -258,7 +258,7 @@ def dc_paths(k, text):
     leakage lifted the nodes 90 mV at ff_cold, and stage 3 at code 511 found a railed operating
     point (build/benches/loops_op_ff_cold_511_p2, 2026-12-23). 1 MH inductors, tried next, made
     the operating point fail at ss_cold into a transient one that left stages 1 and 3 railed
-    (CI run of 2026-12-23; build/lead/opfix/lp).
+    (CI run of 2026-12-23).
     """
     nodes, _ = ota_nodes(text)
     extra = [f"* DC paths of the static test copy (benches/pgadeck.py), not part of stage {k}",

@@ -328,15 +328,15 @@ def write_doc(out, worst, headroom, rons, tail):
         switch_line = ("The long-channel gate's worst Ron x W at ss_cold is %s kOhm um, so 1 kOhm "
                        "would need W = %.0f um each: the stage-1 input switch is bootstrapped."
                        % (kohm(tg5[0]), w_tg))
-    lead = {"n013": 1900e3, "n050": 38e3, "p025": 38e3}    # ohm um, the lead's quick look
-    agree = all(abs(mid[k, 1.0] / v - 1) <= 0.25 for k, v in lead.items())
+    estimate = {"n013": 1900e3, "n050": 38e3, "p025": 38e3}    # ohm um, the plan's first hand estimate
+    agree = all(abs(mid[k, 1.0] / v - 1) <= 0.25 for k, v in estimate.items())
     vcmi_all = min(h[1] for h in headroom.values())
     decision = [
         "## Decision: mid-rail switches",
         "",
         "At ss_cold (1.08 V, -20 C) and 0.6 V signal, Ron x W at W = 1 um / 5 um: NMOS L 0.13 "
-        "um %s / %s kOhm um, NMOS L 0.5 um %s / %s, PMOS L 0.25 um %s / %s. The lead's quick "
-        "look (~1900, ~38, ~38 kOhm um) is %s at W = 1 um; at W = 5 um the NMOS L 0.13 um is "
+        "um %s / %s kOhm um, NMOS L 0.5 um %s / %s, PMOS L 0.25 um %s / %s. The first hand "
+        "estimate (~1900, ~38, ~38 kOhm um) is %s at W = 1 um; at W = 5 um the NMOS L 0.13 um is "
         "%.1fx better (narrow-width effect: its threshold rises at 1 um). The minimum-length NMOS "
         "has the highest threshold (reverse short-channel effect), so that gate is open at "
         "mid-rail."

@@ -105,7 +105,7 @@ command, corner and date; runs in build/ are not committed.
   and the Miller caps kept the previous sample's differential state through the sampling phase, so
   each amplify phase started from the previous sample instead of from zero (the earlier entry "The
   output short kept a trace of the previous sample" had seen the same trace in stage 3's gain).
-  Split at ff_hot on f715086 (benches helper, build/benches/sprobe_*): a + sample after a - sample
+  Split at ff_hot on f715086 (build/benches/sprobe_*): a + sample after a - sample
   read 636 uV (0.064 % of full scale) below one after a +, 490 uV of it stage 3's own, 78 uV stage
   2's and 68 uV stage 1's; leakage over the stretched reference's long phases was about 0.008 %
   (a twentyfold stretch moved Vfinal(+) by 80 uV against the tenfold one).
@@ -121,7 +121,7 @@ command, corner and date; runs in build/ are not committed.
   leakage (about 90 pA a node at ff_cold) lifted the nodes 40-90 mV, and with the new, wider pair
   61 mV at tt. Stage 1's summing nodes sat at 0.292 V and its outputs at 0.146 V in the held
   amplify phase of the noise bench (tt, 85 C), and stage 3 at code 511 settled railed at ff_cold
-  (outputs 1.199 and 0.015 V) (benches helper, build/benches/loops_op_ff_cold_511_p2, 2026-12-23).
+  (outputs 1.199 and 0.015 V) (build/benches/loops_op_ff_cold_511_p2, 2026-12-23).
 - Fix: the summing nodes' DC paths are 1 MH inductors (a short at DC, noiseless, 63 GOhm at
   10 kHz; benches/pgadeck.py); the OTA bench's DC laws go through 1 MOhm. On the first cut's cells
   the corrected fixture reads 181.3 uV at tt, not 170.2: the earlier figures were low.
@@ -141,7 +141,7 @@ command, corner and date; runs in build/ are not committed.
 - Cause: the bench combined Tian's two runs from the p half's node and probe current alone. The
   drawn array's halves differ by a few fF (sp 153 fF of wiring, sn 147 fF), so at low frequency the
   common-mode loop's large gain leaked into the p half's reading; with the schematic array (exactly
-  symmetric) the same reading was right (+9503 at 1 kHz, deck build/lead/x_sch.sp).
+  symmetric) the same reading was right (+9503 at 1 kHz, on a deck of the schematic stage).
 - Fix: the bench reads the halves' difference for the differential loop and their mean for the
   common-mode loop (benches/loops.py): +9280 at 1 kHz, -16 deg, with the extracted array.
 
@@ -208,7 +208,7 @@ command, corner and date; runs in build/ are not committed.
   steady value at tt and 0.5 mV at ss_cold), and the summing nodes' DC paths are 100 MOhm noiseless
   resistors (9 mV of leakage shift at ff_cold): trim at ss_cold 0.017-0.055 %, loops at ss_cold
   88.6-97.0 deg, settling at ff_cold 0.0017 % (`signoff sim ... --corner`, 07:03-07:07 UTC), and the
-  operating point of ff_cold's boundary sample 4 converges by dynamic gmin (build/lead/opfix).
+  operating point of ff_cold's boundary sample 4 converges by dynamic gmin.
 
 ## Still open (each in signoff/pending)
 - The stage-3 OTA is not drawn, so stage 3 is not a drawn leaf yet: base_gain and settling run on

@@ -16,7 +16,7 @@ are named by their command, corner and time.
 | DR-6 run time | the sign-off must fit 60 minutes on 8 cores (75 with stage 3 extracted) | CI prints the wall time of the whole run and of each bench (scripts/walltime.py) | see the README's results; the CI run of 2026-12-23 05:52 UTC (which failed at the cold corners, docs/failures.md) took 3971 s (66 min) with the array extracted, its boundary samples 5.3-6.3 min against the plan's 6 |
 | DR-7 model blind to extracted couplings | the error model must take stage 3's effective capacitances from the netlist the transistors run | model_match on the extracted stage 3 | open: the model is not built yet (signoff/pending, issue 7); the array's extraction shows 0.26-0.35 fF a unit from each bottom plate to its summing node beyond the cmim model (docs/blocks/layout.md) |
 | DR-8 stage-2 kT/C floor | with Cu2 at 10 fF the stage-2 kT/C term cannot fall under about 44 uV | the noise bench's terms at every corner against the plan's table | stage-2 kT/C 47.1 uV at tt, 49.9 uV at ff (`signoff sim ... noise`, 05:24 UTC and docs/blocks/ota.md), against the plan's 47 uV; Cu2 stays 10 fF |
-| DR-9 floating series-cap nets | without the trim's 1 TOhm the drawn array's 14 series-cap inner nets have no DC path | the extracted netlist's operating point at tt before any bench is timed | one global shunt (rshunt 1 TOhm, signoff/hacstep.toml and benches/stage3.sp); the stage-3 bench's operating point converges at tt, ss_cold and ff_hot with the extracted array (layout helper, 04:15 UTC; CI's stage-3 sign-off), the whole PGA's at every corner (CI); against no shunt it moved the settling error by 0.001 %, the margins by 0.02 deg and the noise by 0.03 uV (tt) |
+| DR-9 floating series-cap nets | without the trim's 1 TOhm the drawn array's 14 series-cap inner nets have no DC path | the extracted netlist's operating point at tt before any bench is timed | one global shunt (rshunt 1 TOhm, signoff/hacstep.toml and benches/stage3.sp); the stage-3 bench's operating point converges at tt, ss_cold and ff_hot with the extracted array (benches/stage3.sp, 04:15 UTC; CI's stage-3 sign-off), the whole PGA's at every corner (CI); against no shunt it moved the settling error by 0.001 %, the margins by 0.02 deg and the noise by 0.03 uV (tt) |
 | DR-10 OTA frozen on the estimated load | the drawn array loads stage 2 with 0.2-0.4 pF a side more than the schematic's 43 fF | the loops bench at ff_cold with stage 3 extracted | the extracted array loads stage 2 with 1.31 pF a side at code 511 against 0.99 pF of units (+0.32 pF); the OTA was frozen on +0.3 pF a side (benches/ota.sp, 1.36 pF); stage 2 at code 511 holds 78.7 deg at ff_cold with the extracted array (`signoff sim ... loops --corner ff_cold`, 05:56 UTC). The routes from the array to its switches (drawn, not yet in the benches) add up to about 0.1 pF more |
 | DR-11 group cell against common centroid | a group cell and a common-centroid array cannot both be the drawn hierarchy | LVS of stage 3 against the hand-written hierarchy, and the array's layout in the committed PNG | the repeated subcircuit is hacstep_grp, the array one subcircuit and one cell (hacstep_array3): its LVS matches (786 cmim, CI's stage-3 sign-off), every group point-symmetric about the centre (worst centroid 0.47 um off); the drawn stage without its OTA matched the hand-written stage without its OTA (by hand, 05:07 UTC); the whole stage's LVS waits for the OTA (pending) |
 | second review, case 1 | nothing set the common mode of the OTA's first-stage outputs; the CMFB closed on the second stage only | the CMFB acts on the first stage (cells/hacstep_ota.sp), so the one common-mode loop sets it; row ota_i2: second-stage current under 8 mismatch samples at every corner | held for the plan, fixed: second-stage current 88.2-101.2 uA a side over 40 samples at the five corners (CI) |

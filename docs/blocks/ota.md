@@ -64,7 +64,7 @@ Files: `cells/hacstep_bias.sp`, `cells/hacstep_ota.sp`, `cells/hacstep_cmfb.sp` 
   every warning comes before ngspice's "Starting dynamic gmin stepping", in the first, failed
   Newton attempt. The failed ss_cold run warned for every rppd, including the sinks' resistors at
   0.1 V. A single rppd at 0.6 V (build/ota4/rv.sp) does not warn. Harmless; the cells say so.
-- **Reset TG across o1a–o1b** (the lead's, kept at 10 µm). With Cc at 2.53 pF, the differential
+- **Reset TG across o1a–o1b** (kept at 10 µm). With Cc at 2.53 pF, the differential
   charge of Cc discharges through the TG (≈1.9 kΩ at ss_cold), 2 Rz (3 kΩ) and the stage's output
   short. Memory of the previous sample (the settle bench's memory row, limit 0.02 %): 0.0004 % at
   ff_hot and 0.0014 % at ss_cold. Stage 1's output short is 20 µm (was 2 µm): with s = 2, Cc is 2 × 5.1 pF, and
@@ -200,8 +200,8 @@ the loops bench's 1 GΩ DC law). Deck `cmac.sp`, Tian's probes as in `benches/lo
   high Rout1 makes it that strong.
 - **The CMFB path is 180 times stronger**, so the whole loop is negative. The kick test below confirms it.
 - **Why the cmfb-pin break reads about −170**: the positive loop (gain > 1) stays closed inside the
-  forward gain, which flips its sign. T_pin ≈ T_cmfb/(T_pos − 1) ≈ 2·10⁴/110. This is the reading the
-  lead saw, and the "+54…+88° start" of round 2.
+  forward gain, which flips its sign. T_pin ≈ T_cmfb/(T_pos − 1) ≈ 2·10⁴/110. This is the reading
+  first seen, and the "+54…+88° start" of round 2.
 - **Why the output-break phase rises from ≈ 0°** instead of falling to −90°: the OTA's output pin couples
   into the vbp line through the Cgd of the 90 µm PMOS loads, and vbp reaches the tail. This path is a local
   loop on the OTA's side of the break, so T has right-half-plane poles. With every bias line an ideal copy
@@ -225,14 +225,14 @@ the loops bench's 1 GΩ DC law). Deck `cmac.sp`, Tian's probes as in `benches/lo
 
 
 ## Finds in files this block does not own
-- **Stage 2's Cf-to-output TG** (cells/hacstep_stage2.sp, the stages helper's) carries 8.4 % of stage
+- **Stage 2's Cf-to-output TG** (cells/hacstep_stage2.sp) carries 8.4 % of stage
   2's output noise at tt 85 C. Stage 3's input TGs carry 5.4 %. In stage 1, widening that TG from
   36 to 64 µm halved its share. A differential cmim across stage 2's outputs would also cut the
   second stage's and Rz's 28.5 %, as it did in stage 1; its cost is margin (stage 2 is the worst
   loop, 81.0° at ff_cold now). These are the means left to bring the stage-2 OTA term from 59 µV
   to 50 µV.
 - **pgadeck.dc_paths**: the 1 GΩ on the summing nodes, which lifted them by the pair's gate
-  leakage, is already replaced by 1 MH inductors in the benches helper's copy. The same cause
+  leakage, is already replaced by 1 MH inductors in the benches' copy. The same cause
   failed benches/ota.sp (above).
 - **Stage 1's OTA instance** carries `s=2` on a continuation line. `pgadeck.ota_nodes` and
   `loops.probes` read the line that ends in `hacstep_ota` and keep the continuation, so both work
