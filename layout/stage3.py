@@ -347,29 +347,106 @@ def dev(kind, **p):            # one PCell variant, made once
     return _dev[key]
 
 
-# A switch cell: one row of NMOS (below) and one of PMOS (above), in one x order and never one over
-# the other, with a channel of Metal2 tracks between them, one a net (0.42 pitch). Each source or
-# drain strip rises (NMOS) or drops (PMOS) on 0.21 um Metal1 to its net's track; each gate finger
-# has a poly pad outside its row and reaches its track on Metal3. A cell is 0..W wide; the tracks
-# of `shared` run edge to edge, so that cells of one row abut into common lines. Taps mid-cell
-# (LU.a/b: 20 um). devs: ("n"|"p", w, l, ng, [strip nets left to right], gate net), ("ptap1"|"ntap1", net)
+# A switch cell: one row of NMOS (below) and one of PMOS (above), with a channel of Metal2 tracks
+# between them, one a net (0.42 pitch). Each source or drain strip rises (NMOS) or drops (PMOS) on
+# 0.21 um Metal1 to its net's track; each gate finger has a poly pad outside its row and reaches its
+# track on Metal3. A cell is 0..W wide; the tracks of `shared` run edge to edge, so that cells of one
+# row abut into common lines. devs: ("n"|"p", w, l, ng, [strip nets left to right], gate net),
+# ("ptap1"|"ntap1", net), in x order.
+# stack=False: one x order, NMOS and PMOS never one over the other (the first cut's style).
+# stack=True (second cut, compacted): each row has its own x order and the PMOS stand over the NMOS;
+# a device takes the first x of its row (0.35 um after the previous one) where none of its strips
+# and gate lines meets a strip or gate line of another net from the other row over the channel
+# (an NMOS strip ends at its track, a PMOS strip starts at its own: they pass each other only
+# where the PMOS net's track lies two or more tracks above the NMOS net's). The track orders below
+# are chosen so that a gate's TG halves, an inverter's and a NAND's pair stand one over the other.
 TRK = 0.42
-def switch_cell(name, devs, nets, ports, shared=(), wn=None, wp=None):
+def switch_cell(name, devs, nets, ports, shared=(), wn=None, wp=None, stack=False, to_edge=(), full=(), pad=0.0):
     c = ly.create_cell(name)
     wn = wn or max([d[1] / d[3] for d in devs if d[0] == "n"] + [1.0])
     wp = wp or max([d[1] / d[3] for d in devs if d[0] == "p"] + [1.0])
     yN = max(wn, 1.0) + 0.75                # NMOS actives' top edge (their gate pads below)
     ty = {n: yN + 0.6 + k * TRK for k, n in enumerate(nets)}
     yP = ty[nets[-1]] + 0.6                 # PMOS actives' bottom edge
-    x = 0.4
+    GAP = 0.35 if stack else 0.45
+
+    def geom(d, x):                          # strips (x, net), gates (x, net), right edge
+        if d[0] in ("ptap1", "ntap1"):
+            return [(x + 0.8, d[1])], [], x + 1.9 - GAP
+        kind, w, l, ng, sds, g = d
+        pitch = l + 0.38
+        return ([(x + 0.15 + k * pitch, n) for k, n in enumerate(sds)],
+                [(x + 0.34 + l / 2 + k * pitch, g) for k in range(ng)], x + 0.68 + ng * l + (ng - 1) * 0.38)
+
+    def row(d):
+        return "n" if d[0] in ("n", "ptap1") else "p"
+    placed = {"n": ([], []), "p": ([], [])}  # per row: strips, gates
+    fills = []                              # (layer, x1, x2, y): same-net neighbours joined at the track
+
+    def clash(d, x):
+        r = row(d)
+        o = "p" if r == "n" else "n"
+        st, gt, _ = geom(d, x)
+        fl = []
+        for (sx, sn) in st:
+            for (ox, on) in placed[o][0]:
+                if abs(sx - ox) >= (0.45 if sn == on else 0.40):
+                    continue
+                if sn == on:
+                    if abs(sx - ox) > 1e-6:
+                        fl.append(("M1", sx, ox, ty[sn]))
+                    continue
+                nlo, phi = (sn, on) if r == "n" else (on, sn)
+                if ty[phi] - ty[nlo] < 0.47 + 1e-6:
+                    return None
+        for (gx, gn) in gt:
+            for (ox, on) in placed[o][1]:
+                if abs(gx - ox) >= (0.45 if gn == on else 0.42):
+                    continue
+                if gn == on:
+                    if abs(gx - ox) > 1e-6:
+                        fl.append(("M3", gx, ox, ty[gn]))
+                    continue
+                nlo, phi = (gn, on) if r == "n" else (on, gn)
+                if ty[phi] - ty[nlo] < 0.50 + 1e-6:
+                    return None
+        return fl
+
+    cur = {"n": 0.4, "p": 0.4}
+    pos = []
+    x1 = 0.4
+    for d in devs:
+        r = row(d) if stack else "n"
+        x = cur[r] if stack else x1
+        if stack:
+            while True:
+                fl = clash(d, x)
+                if fl is not None:
+                    break
+                x = gr(x + 0.05)
+            fills += fl
+        st, gt, xe = geom(d, x)
+        placed[row(d)][0].extend(st)
+        placed[row(d)][1].extend(gt)
+        pos.append(x)
+        if stack:
+            cur[r] = xe + GAP
+        else:
+            x1 = xe + GAP
     span = {n: [] for n in nets}
     pxs, ntx, m3, nx = [], [], [], []
+    vias = []                               # one via where same-net strips or gate lines meet
+    def via_once(lay, x, y):
+        if any(l_ == lay and abs(y - b) < 1e-6 and abs(x - a) < 0.45 for l_, a, b in vias):
+            return
+        vias.append((lay, x, y))
+        cbox(c, lay, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     def strip(xs, y0, n):
         yt = ty[n]
         cbox(c, "M1", xs - 0.105, y0, xs + 0.105, yt + (0.145 if y0 < yt else -0.145))
-        cbox(c, "V1", xs - 0.095, yt - 0.095, xs + 0.095, yt + 0.095)
+        via_once("V1", xs, yt)
         span[n].append(xs)
-    for d in devs:
+    for d, x in zip(devs, pos):
         if d[0] in ("ptap1", "ntap1"):      # 1 um taps (NBL.a), their Metal1 to the rail's track
             x += 0.3
             y0 = yN - 1.0 if d[0] == "ptap1" else yP
@@ -379,7 +456,6 @@ def switch_cell(name, devs, nets, ports, shared=(), wn=None, wp=None):
                 ntx.append(x)
             else:
                 c.tap0 = x
-            x += 1.6
             continue
         kind, w, l, ng, sds, g = d
         wf = w / ng
@@ -406,33 +482,39 @@ def switch_cell(name, devs, nets, ports, shared=(), wn=None, wp=None):
             yt = ty[g]
             cbox(c, "M3", gx - 0.1, min(yc_, yt) - 0.145, gx + 0.1, max(yc_, yt) + 0.145)
             m3.append((gx, min(yc_, yt) - 0.145, max(yc_, yt) + 0.145))
-            cbox(c, "V2", gx - 0.095, yt - 0.095, gx + 0.095, yt + 0.095)
+            via_once("V2", gx, yt)
             span[g].append(gx)
         xe = x + 0.68 + ng * l + (ng - 1) * 0.38
         if kind == "p":
             pxs.append((x, xe))
         else:
             nx.append((x, xe))
-        x = xe + 0.45
-    W = gr(x + 0.35)
+    for lay, xa, xb, y in fills:            # same-net strips or gate lines side by side: one shape
+        hw = 0.105 if lay == "M1" else 0.1
+        cbox(c, lay, min(xa, xb) - hw, y - 0.145, max(xa, xb) + hw, y + 0.145)
+    W = gr(max(cur.values()) + 0.35 - GAP + pad) if stack else gr(x1 + 0.35)
     for n in nets:
         if n in shared:
             cbox(c, "M2", 0, ty[n] - 0.1, W, ty[n] + 0.1)
         elif span[n]:
             a, b = min(span[n]) - 0.15, max(span[n]) + 0.15
+            if n in to_edge:
+                b = W
+            if n in full:                   # exits anywhere along the cell
+                a, b = 0.2, W - 0.2
             if b - a < 0.8:                 # M2.d: 0.144 um2
                 a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
             cbox(c, "M2", a, ty[n] - 0.1, b, ty[n] + 0.1)
     for n in ports:
         xl = min(span[n])
         clabel(c, "M2", n, xl, ty[n])
-    runs, cur = [], []                      # pSD: one run of PMOS on each side of an ntap (pSD.b)
+    runs, cur_ = [], []                     # pSD: one run of PMOS on each side of an ntap (pSD.b)
     for a, b in sorted(pxs):
-        if cur and any(cur[-1][1] <= t < a for t in ntx):
-            runs.append(cur)
-            cur = []
-        cur.append((a, b))
-    runs.append(cur) if cur else None
+        if cur_ and any(cur_[-1][1] <= t < a for t in ntx):
+            runs.append(cur_)
+            cur_ = []
+        cur_.append((a, b))
+    runs.append(cur_) if cur_ else None
     for r in runs:
         cbox(c, "PSD", r[0][0] - 0.18, yP - 0.3, r[-1][1] + 0.18, yP + wp + 0.3)
     cbox(c, "NW", 0, yP - 0.31, W, yP + max(wp, 1.0) + 0.31)   # edge to edge: abutted wells merge
@@ -440,19 +522,20 @@ def switch_cell(name, devs, nets, ports, shared=(), wn=None, wp=None):
     c.span = {n: (min(v), max(v)) for n, v in span.items() if v}
     return c
 
-
 # hacstep_grp (cells/hacstep_switch.sp), one cell per size used in stage 3: the driver (two NAND2
-# and two inverters, minimum logic at L 0.13 um) then the taps, then the four TGs (NMOS L 0.5,
-# PMOS L 0.25). Tracks from the bottom; bp, bn and en leave on Metal4 at the NMOS TGs' strips.
-# (side p's lines and side n's never side by side: vcm between them, as a quiet shield)
+# and two inverters, minimum logic at L 0.13 um), the taps, the four TGs (NMOS L 0.5, PMOS L 0.25),
+# stacked: each PMOS over its NMOS partner (a NAND's, an inverter's, a TG's two halves), one channel.
+# Tracks from the bottom; bp, bn and en leave upwards on Metal4 anywhere along their tracks (which
+# run the cell's width), clear of the gate lines. (side p's lines and side n's never side by side:
+# vcm between them, as a quiet shield)
 GRP_NETS = ["vss", "ma", "mb", "en", "ph", "othb", "gi", "gv", "ip", "bp", "vcm", "bn", "in", "gib", "gvb", "vdd"]
 GRP_SHARED = ("vss", "ph", "othb", "ip", "in", "vcm", "vdd")
 def grp_cell(name, w):
-    devs = [("n", 0.6, 0.13, 1, ["gib", "ma"], "ph"), ("n", 0.6, 0.13, 1, ["ma", "vss"], "en"),
-            ("p", 0.6, 0.13, 1, ["gib", "vdd"], "ph"), ("p", 0.6, 0.13, 1, ["vdd", "gib"], "en"),
+    devs = [("n", 0.6, 0.13, 1, ["gib", "ma"], "ph"), ("p", 0.6, 0.13, 1, ["gib", "vdd"], "ph"),
+            ("n", 0.6, 0.13, 1, ["ma", "vss"], "en"), ("p", 0.6, 0.13, 1, ["vdd", "gib"], "en"),
             ("n", 0.3, 0.13, 1, ["gi", "vss"], "gib"), ("p", 0.6, 0.13, 1, ["gi", "vdd"], "gib"),
-            ("n", 0.6, 0.13, 1, ["gv", "mb"], "othb"), ("n", 0.6, 0.13, 1, ["mb", "vss"], "en"),
-            ("p", 0.6, 0.13, 1, ["gv", "vdd"], "othb"), ("p", 0.6, 0.13, 1, ["vdd", "gv"], "en"),
+            ("n", 0.6, 0.13, 1, ["gv", "mb"], "othb"), ("p", 0.6, 0.13, 1, ["gv", "vdd"], "othb"),
+            ("n", 0.6, 0.13, 1, ["mb", "vss"], "en"), ("p", 0.6, 0.13, 1, ["vdd", "gv"], "en"),
             ("n", 0.3, 0.13, 1, ["gvb", "vss"], "gv"), ("p", 0.6, 0.13, 1, ["gvb", "vdd"], "gv"),
             ("ptap1", "vss"), ("ntap1", "vdd"),
             ("n", w, 0.5, 1, ["bp", "ip"], "gi"), ("p", w, 0.25, 1, ["bp", "ip"], "gib"),
@@ -460,26 +543,29 @@ def grp_cell(name, w):
             ("n", w, 0.5, 1, ["bn", "in"], "gi"), ("p", w, 0.25, 1, ["bn", "in"], "gib"),
             ("n", w, 0.5, 1, ["bn", "vcm"], "gv"), ("p", w, 0.25, 1, ["bn", "vcm"], "gvb")]
     ports = ["bp", "bn", "ip", "in", "vcm", "en", "ph", "othb", "vdd", "vss"]
-    c = switch_cell(name, devs, GRP_NETS, ports, GRP_SHARED, wn=1.5, wp=1.5)
-    # bp and bn leave anywhere along their tracks (no Metal3 there but gates'), en over the taps
-    c.exit_range = {"bp": c.span["bp"], "bn": c.span["bn"], "en": (c.tap0 + 0.2, c.tap0 + 3.4)}
-    cbox(c, "M2", c.span["en"][0] - 0.15, c.ty["en"] - 0.1, c.tap0 + 3.6, c.ty["en"] + 0.1)
+    c = switch_cell(name, devs, GRP_NETS, ports, GRP_SHARED, wn=1.5, wp=1.5, stack=True, full=("bp", "bn", "en"))
+    c.exit_range = {n: (0.5, c.W - 0.5) for n in ("bp", "bn", "en")}
     return c
 
 GRP_W = {"03": 0.3, "04": 0.4, "05": 0.5, "075": 0.75, "15": 1.5}
 grp = {k: grp_cell("hacstep_grp_w" + k, w) for k, w in GRP_W.items()}
 
 
-# The fixed part, one cell (build/layout/dev/hacstep_stage3.sp): side p's fixed switches, the three
-# phase buffers (hacstep_phbuf: two inverters, fingers of at most 2 um) with the output short
-# (2 um TG across outp-outn on psbuf/psb), then side n's. A side: the base's TGs to the input and to
-# vcm (16 um, 4 fingers), Cf's TG to the output (16 um, 4) and to vcm (8 um, 2); each TG's plate
-# side (a) on the inner strips. Taps after every part (LU.a/b).
-# tracks of the fixed row, shared by hacstep_fix3 and the CMFB's switches beside it (one y a net)
-# (vcm between the sides' lines; outp and outn beside their own Cf plates; cmfb between vbcm and vdd)
-FIX_NETS = ["ps", "pa", "pse", "pseb", "psbuf", "pabuf", "inp", "bbp", "cfp", "outp", "vcm", "outn", "cfn", "bbn",
-            "inn", "vss", "psebuf", "psb", "pab", "pac", "pbc", "ra2", "rb2", "ra1", "rb1", "vbcm", "cmfb", "vdd"]
-FIX_SHARED = ("vss", "ps", "pa", "vcm", "outp", "outn", "vdd")
+# The fixed part, one cell (cells/hacstep_stage3.sp): side p's fixed switches, the three phase
+# buffers (hacstep_phbuf: two inverters, fingers of at most 2 um) with the output short (2 um TG
+# across outp-outn on psbuf/psb), then side n's. A side: the base's TGs to the input and to vcm
+# (16 um, 4 fingers), Cf's TG to the output (16 um, 4) and to vcm (8 um, 2); each TG's plate side
+# (a) on the inner strips. Taps after every part (LU.a/b). Stacked like the groups: a TG's PMOS over
+# its NMOS (offset so that no strip of one half meets the other half's of another net).
+# Tracks, shared by hacstep_fix3 and the CMFB's switches beside it (one y a net): the clocks at the
+# bottom, then vss, the plates under the lines they are switched to (a TG's driven net two tracks or
+# more above its plate net lets the halves stand one over the other), vcm between side p's lines
+# and side n's. The CMFB's own nets take the y of fixed-part nets that do not reach its edge.
+FIX_NETS = ["ps", "pa", "pse", "pseb", "psbuf", "pabuf", "vss", "cfp", "bbp", "outp", "inp", "vcm", "inn", "outn",
+            "bbn", "cfn", "psebuf", "psb", "pab", "vdd"]
+# edge to edge: what the CMFB shares, what the trim row takes at the left edge (pabuf psb), what the
+# unit rows take through the joins above (ps pab inp inn)
+FIX_SHARED = ("vss", "ps", "pa", "pse", "vcm", "outp", "outn", "vdd", "pabuf", "psb", "inp", "inn", "pab")
 def fix_cell(name):
     def side(s):
         i, bb, cf, o = ("inp", "bbp", "cfp", "outp") if s == "p" else ("inn", "bbn", "cfn", "outn")
@@ -497,11 +583,10 @@ def fix_cell(name):
            ("n", 2, 0.5, 1, ["outp", "outn"], "psbuf"), ("p", 2, 0.25, 1, ["outp", "outn"], "psb")]
     sp_, sn_ = side("p"), side("n")
     devs = sp_[:4] + tap + sp_[4:] + tap + buf + tap + sn_[:4] + tap + sn_[4:]
-    nets = FIX_NETS
     ports = ["ps", "pa", "pse", "psb", "pab", "psbuf", "pabuf", "psebuf", "inp", "inn", "bbp", "bbn", "cfp", "cfn",
              "vcm", "outp", "outn", "vdd", "vss"]
-    c = switch_cell(name, devs, nets, ports, FIX_SHARED, wn=4.0)
-    nx = c.nx                                # NMOS x ranges: base 0, 1; Cf 2, 3; ...; side n from 18
+    c = switch_cell(name, devs, FIX_NETS, ports, FIX_SHARED, wn=4.0, wp=4.0, stack=True, to_edge=("psebuf",))
+    nx = c.nx                                # NMOS x ranges: base 0, 1; Cf 2, 3; ...; side n from the end
     c.exit_range = {"bbp": (nx[0][0], nx[1][1]), "cfp": (nx[2][0], nx[3][1]),
                     "bbn": (nx[-4][0], nx[-3][1]), "cfn": (nx[-2][0], nx[-1][1])}
     return c
@@ -512,18 +597,23 @@ fix = fix_cell("hacstep_fix3")
 
 # The CMFB's switches and phase inverters (cells/hacstep_cmfb.sp: minimum length, W 0.5 um at the
 # output side, 0.3 um at the cmfb side), abutted to the fixed part on its tracks (pb = ps, the
-# stage's sampling phase); its five caps stand beside it, drawn in the top cell.
+# stage's sampling phase), stacked the same way; its own nets on the y of fixed-part nets that stop
+# short of its edge. ps, pa, pse, vbcm run on to its right edge (the stage's ports there); the cap
+# nets run on to the 5 um at its right end, where their lines rise to the caps.
+CMF_NETS = ["ps", "pa", "pse", "pbc", "pac", "-5", "vss", "ra2", "ra1", "outp", "-10", "vcm", "-12", "outn",
+            "rb1", "rb2", "-16", "vbcm", "cmfb", "vdd"]
 def cmfb_cell(name):
     devs = [("n", 0.5, 0.13, 1, ["pac", "vss"], "pa"), ("p", 1, 0.13, 1, ["pac", "vdd"], "pa"),
             ("n", 0.5, 0.13, 1, ["pbc", "vss"], "ps"), ("p", 1, 0.13, 1, ["pbc", "vdd"], "ps"),
             ("n", 0.5, 0.13, 1, ["ra1", "vcm"], "pa"), ("p", 0.5, 0.13, 1, ["ra1", "vcm"], "pac"),
             ("n", 0.5, 0.13, 1, ["ra1", "outp"], "ps"), ("p", 0.5, 0.13, 1, ["ra1", "outp"], "pbc"),
-            ("ptap1", "vss"), ("ntap1", "vdd"),
             ("n", 0.5, 0.13, 1, ["rb1", "vcm"], "pa"), ("p", 0.5, 0.13, 1, ["rb1", "vcm"], "pac"),
             ("n", 0.5, 0.13, 1, ["rb1", "outn"], "ps"), ("p", 0.5, 0.13, 1, ["rb1", "outn"], "pbc"),
             ("n", 0.3, 0.13, 1, ["ra2", "vbcm"], "pa"), ("n", 0.3, 0.13, 1, ["ra2", "cmfb"], "ps"),
-            ("n", 0.3, 0.13, 1, ["rb2", "vbcm"], "pa"), ("n", 0.3, 0.13, 1, ["rb2", "cmfb"], "ps")]
-    return switch_cell(name, devs, FIX_NETS, ["vbcm", "cmfb"], FIX_SHARED + ("ra1", "ra2", "rb1", "rb2", "cmfb"), wn=4.0)
+            ("n", 0.3, 0.13, 1, ["rb2", "vbcm"], "pa"), ("n", 0.3, 0.13, 1, ["rb2", "cmfb"], "ps"),
+            ("ptap1", "vss"), ("ntap1", "vdd")]
+    return switch_cell(name, devs, CMF_NETS, ["vbcm", "cmfb"], ("vss", "ps", "pa", "pse", "vcm", "outp", "outn", "vdd"),
+                       wn=4.0, wp=4.0, stack=True, to_edge=("ra1", "ra2", "rb1", "rb2", "cmfb", "vbcm"), pad=5.0)
 
 
 cmf = cmfb_cell("hacstep_cmfb3s")
@@ -537,175 +627,344 @@ def nsw_cell(name, s):
 
 
 nsw = {s: nsw_cell("hacstep_nsw3" + s, "s" + s) for s in "pn"}
-# ---- hacstep_stage3: the array, and below it a channel of Metal5 lines (one a bottom-plate net),
-# then the switch rows: three rows of unit groups (b0 b1 b2 t0..t11), the trim bits' row, and the
-# row of the fixed switches with the phase buffers, then the CMFB. Group cells abut in a row, so that their
-# shared tracks (vss ph othb ip in vcm vdd) run through the row. Each bottom-plate net leaves its
-# array bus at the bus's foot on Metal5 and drops on Metal4 to its switch cell; every enable
-# leaves its cell downwards on Metal4 to a port at the stage's lower edge.
+
+# ---- hacstep_stage3 (second cut, compacted): the array; below it three rows of switch cells under a
+# channel of Metal5 lines; at the bottom a channel of Metal4 tracks for the OTA, and under that a
+# strip left empty for the OTA cell (the stage's full width, RES_H tall).
+#   row A: 8 unit groups (b0 b1 b2 t0..t4), row B: 7 (t5..t11); both abut into common lines (vss ph
+#          othb ip in vcm vdd: ph = ps, othb = pab, ip/in = inp/inn) and join at their left end.
+#   row C: the 5 trim bits' groups (ph = pabuf, othb = psb, ip/in = outp/outn), then the fixed part
+#          and the CMFB's switches abutted on one set of tracks; the trim row takes its lines from
+#          the fixed part through short Metal3 joins between the two (J1), the unit rows take ps,
+#          pab, inp, inn from it through four Metal4 joins at row B's right end.
+#   Metal5 over rows A and B: one line a bottom-plate net (from its array bus's foot to its cell)
+#          and one a unit group's enable (from its cell to the stage's left edge); the trim bits'
+#          enables run over row C.
+#   sp and sn leave their array buses at the foot on TopMetal2, run out to the stage's left / right
+#          edge and down it to the reserved strip's top corners, over a vss shield of Metal5 all
+#          the way (whatever runs under them sees the shield, not the summing node). The
+#          summing-node switches stand beside the array, just above those TopMetal2 runs; their
+#          lines (vss, psebuf, vcmi, vdd) join under the array's lower edge.
+#   The CMFB's five caps stand in a column beside the array on the right, over their own lines.
 stg = ly.create_cell("hacstep_stage3")
 stg.insert(pya.DCellInstArray(top.cell_index(), pya.DTrans()))
-ROWS = [["b0", "b1", "b2", "t0", "t1"], ["t2", "t3", "t4", "t5", "t6"], ["t7", "t8", "t9", "t10", "t11"],
+ROWS = [["b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4"], ["t5", "t6", "t7", "t8", "t9", "t10", "t11"],
         ["r0", "r1", "r2", "r3", "r4"]]
 GW = {"b0": "03", "b1": "04", "b2": "075", "r0": "03", "r1": "03", "r2": "03", "r3": "03", "r4": "05"}
-nbot = len(busx)
-CH0, CHP = YPORT - 0.6, 0.45                 # channel: first Metal5 line, pitch
-gw = grp["15"].W
-RX0 = (x0 + x1) / 2 - 2.5 * gw               # rows centred under the array
-ytop = CH0 - nbot * CHP - 1.0
+WSTAGE, RES_H = 165.0, 57.0                  # the stage's width (the OTA's at most); the OTA's strip
+gw, gh = grp["15"].W, grp["15"].H
+LEFT = ["vss", "vdd", "vcm", "inp", "inn", "ps", "pab"]    # joins at the rows' left end (Metal3)
+XC = (x0 + x1) / 2                           # the array's centre: the stage is centred on it
+XL = gr(XC - WSTAGE / 2)                     # stage edges
+XR = gr(XL + WSTAGE)
+SH = 3.0                                     # the summing node's edge lane: shield (Metal5) width
+RL = gr(XL + SH + 0.3 + 0.5 * len(LEFT) + 0.3)   # the rows' left end
+YA = YPORT                                   # row A's upper edge (the buses' feet)
+yrow = [YA - gh, YA - gh - 0.6 - gh]
+yC = yrow[1] - 0.6 - fix.H                   # row C: the fixed part's lower edge
+yT = yC + fix.H - gh                         # the trim row, top-aligned with the fixed part
 inst = []                                    # (cell, x, y, {cell net: stage net})
 for k, row in enumerate(ROWS):
-    c = grp["15"]
-    y = ytop - c.H - k * (c.H + 1.2)
     for j, g in enumerate(row):
         cc = grp[GW.get(g, "15")]
         if g[0] == "r":
             m = {"bp": "xa" + g[1], "bn": "xb" + g[1], "en": "t_" + g[1], "ip": "outp", "in": "outn", "ph": "pabuf", "othb": "psb"}
+            y = yT
         else:
             m = {"bp": g + "p", "bn": g + "n", "en": ("eb_" if g[0] == "b" else "et_") + g[1:], "ip": "inp", "in": "inn", "ph": "ps", "othb": "pab"}
-        inst.append((cc, RX0 + j * gw, y, m))
-yF = y - 1.2 - fix.H
-inst.append((fix, RX0, yF, {}))
-inst.append((cmf, RX0 + fix.W, yF, {}))
+            y = yrow[k]
+        inst.append((cc, RL + j * gw, y, m))
+xT_end = RL + 5 * gw
+NJ1 = ["outp", "outn", "pabuf", "psb", "vcm", "vss", "vdd"]
+xF = gr(xT_end + 0.4 + 0.45 * len(NJ1) + 0.3)
+inst.append((fix, xF, yC, {}))
+xM = xF + fix.W
+inst.append((cmf, xM, yC, {}))
+assert xM + cmf.W <= XR - SH - 0.3, (xM + cmf.W, XR)
 for cc, xx, yy, m in inst:
     stg.insert(pya.DCellInstArray(cc.cell_index(), pya.DTrans(pya.DVector(gr(xx), gr(yy)))))
-YBOT = yF - 1.0
 
-# Metal4 lines below the array: (x, y1, y2, net); a new one keeps 0.45 um from every other net's
-m4 = []
+m4 = []                                      # Metal4 verticals: (x, y1, y2, net)
+m3pad = []                                   # Metal3 pads and lines placed in the top cell: (x1, y1, x2, y2)
 def m4_free(x, y1, y2, net):
-    return all(abs(x - a) >= 0.44 or y2 < b1 - 0.6 or y1 > b2 + 0.6 or nn == net for a, b1, b2, nn in m4)
-def m3_free(cc, x, y):
-    return all(abs(x - a) >= 0.45 or y + 0.26 + 0.21 <= b1 or y - 0.26 - 0.21 >= b2 for a, b1, b2 in cc.m3)
-def stack(x, y):               # Metal2 track up to Metal4
+    y1, y2 = min(y1, y2), max(y1, y2)
+    return all(abs(x - a) >= 0.44 or y2 < min(b1, b2) - 0.6 or y1 > max(b1, b2) + 0.6 for a, b1, b2, nn in m4)
+def m4v(x, y1, y2):                          # a Metal4 vertical, at least 0.8 long (M4.d)
+    lo, hi = min(y1, y2) - 0.145, max(y1, y2) + 0.145
+    if hi - lo < 0.8:
+        lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
+    cbox(stg, "M4", x - 0.1, lo, x + 0.1, hi)
+def m3_free(cc, xx, yy, x, y1, y2=None):     # a Metal3 pad (or line from y1 to y2) at x, inside cell cc at (xx, yy)
+    y2 = y1 if y2 is None else y2
+    lo, hi = min(y1, y2) - 0.26, max(y1, y2) + 0.26
+    ok = all(abs(x - xx - a) >= 0.45 or hi + 0.21 <= yy + b1 or lo - 0.21 >= yy + b2 for a, b1, b2 in cc.m3) if cc else True
+    return ok and all(x + 0.14 + 0.21 <= a1 or x - 0.14 - 0.21 >= a2 or hi + 0.21 <= b1 or lo - 0.21 >= b2
+                      for a1, b1, a2, b2 in m3pad)
+def stack(x, y):                             # Metal2 track up to Metal4
     for v in ("V2", "V3"):
         cbox(stg, v, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     cbox(stg, "M3", x - 0.14, y - 0.26, x + 0.14, y + 0.26)     # M3.d: 0.144 um2
+    m3pad.append((x - 0.14, y - 0.26, x + 0.14, y + 0.26))
+def find_x(lo, hi, pred, mid=True):
+    xs = [gr(lo + 0.01 * i) for i in range(int((hi - lo) / 0.01) + 1)]
+    ok = [x for x in xs if pred(x)]
+    assert ok, (lo, hi)
+    return ok[len(ok) // 2] if mid else ok[0]
 
-track = {n: CH0 - k * CHP for k, n in enumerate(sorted(busx, key=lambda n: busx[n]))}
+# Metal5 lines: row A's enables, then the bottom-plate nets (in the order of their buses), then row
+# B's enables, from just under the array downwards; the trim bits' enables over row C
+CHP = 0.42
+ens = [m["en"] for cc, xx, yy, m in inst if "en" in m]
+lines = ens[:8] + sorted(busx, key=lambda n: busx[n]) + ens[8:15]
+track = {n: gr(YA + 0.4 - k * CHP) for k, n in enumerate(lines)}
+assert track[lines[-1]] - 0.1 > yrow[1] - 0.3
+for k, n in enumerate(ens[15:]):
+    track[n] = gr(yT + gh - 0.5 - k * CHP)
 m4 += [(busx[n], track[n], YPORT, n) for n in busx]          # the buses' feet, down to their lines
-exits = []
+for n in busx:
+    xb = busx[n]
+    cbox(stg, "M4", xb - 0.12, track[n] - 0.145, xb + 0.12, YPORT)
+    cbox(stg, "V4", xb - 0.095, track[n] - 0.095, xb + 0.095, track[n] + 0.095)
+
+# the joins of the fixed part to row B's right end (ps pab inp inn) and of psebuf up to the lines
+# under the array; Metal2 from row B's last cell out to each join
+xB = RL + len(ROWS[1]) * gw
+rowB_m = inst[len(ROWS[0])][3]
+BAND = {"vdd": -1.3, "psebuf": -1.9, "vcmi": -2.5, "vss": -3.1}   # lines under the array (Metal2)
+xj = xB + 0.45
+for n, gn in (("ps", "ph"), ("pab", "othb"), ("inp", "ip"), ("inn", "in")):
+    yb, yf = yrow[1] + grp["15"].ty[gn], yC + fix.ty[n]
+    x = find_x(xj, xj + 6, lambda x: m4_free(x, yf, yb, n) and m3_free(fix, xF, yC, x, yf) and m3_free(None, 0, 0, x, yb), mid=False)
+    cbox(stg, "M2", xB - 0.1, yb - 0.1, x + 0.15, yb + 0.1)
+    stack(x, yb)
+    stack(x, yf)
+    m4v(x, yf, yb)
+    m4.append((x, yf, yb, n))
+    xj = x + 0.5
+yf = yC + fix.ty["psebuf"]
+x = find_x(max(xj, xF + fix.span["psebuf"][0] + 0.3), xF + fix.W - 0.5,
+           lambda x: m4_free(x, yf, BAND["psebuf"], "psebuf") and m3_free(fix, xF, yC, x, yf), mid=False)
+stack(x, yf)
+m4v(x, yf, BAND["psebuf"])
+stack(x, BAND["psebuf"])
+m4.append((x, yf, BAND["psebuf"], "psebuf"))
+xps = x
+
+# the CMFB caps' lines: Metal4 from the CMFB's tracks (carried to its right end) up beside the array
+CAPS = [(8.1, "cmfb", "outp"), (8.1, "cmfb", "outn"), (9.9, "cmfb", "vss"), (8.1, "ra2", "ra1"), (8.1, "rb2", "rb1")]
+CAPN = ["outp", "cmfb", "outn", "vss", "ra1", "ra2", "rb1", "rb2"]
+capx = {}
+for k, n in enumerate(CAPN):
+    yt = yC + cmf.ty[n]
+    x = find_x(max(xM + cmf.W - 5.0, x1 + 22.5 + 0.5 * k), xM + cmf.W - 0.3,
+               lambda x: m4_free(x, yt, 60, n) and m3_free(cmf, xM, yC, x, yt), mid=False)
+    capx[n] = x
+    stack(x, yt)
+    m4.append((x, yt, 200.0, n))
+
+# exits: bottom plates up or down on Metal4 to their line and along it to their bus's foot;
+# enables to their line and along it to the left edge, where a Metal4 stub under the shield is the port
 for cc, xx, yy, m in inst:
     for n, (a, b) in getattr(cc, "exit_range", {}).items():
         net = m.get(n, n)
         ye = yy + cc.ty[n]
-        y1, y2 = (YBOT, ye) if n == "en" else (ye, track[net])
-        xs = [gr(xx + a + 0.05 * i) for i in range(int((b - a) / 0.05) + 1)]
-        ok = [x for x in xs if m4_free(x, y1, y2, net) and m3_free(cc, x - xx, cc.ty[n])]
-        assert ok, (cc.name, n, net)
-        xe = ok[len(ok) // 2] if n != "en" else ok[0]
-        m4.append((xe, y1, y2, net))
-        exits.append((xe, ye, y1, y2, net, n == "en"))
-for xe, ye, y1, y2, net, down in exits:
-    stack(xe, ye)
-    if down:                   # enables: a port on Metal4 at the stage's lower edge
-        cbox(stg, "M4", xe - 0.1, YBOT, xe + 0.1, ye + 0.145)
-        clabel(stg, "M4", net, xe, YBOT + 0.2)
-    else:                      # bottom plates: up to the net's channel line, over to its bus
         yt = track[net]
-        xb = busx[net]
-        cbox(stg, "M4", xe - 0.1, ye - 0.145, xe + 0.1, yt + 0.145)
-        cbox(stg, "M4", xb - 0.12, yt - 0.145, xb + 0.12, YPORT)
-        for xv in (xe, xb):
-            cbox(stg, "V4", xv - 0.095, yt - 0.095, xv + 0.095, yt + 0.095)
-        cbox(stg, "M5", min(xe, xb) - 0.145, yt - 0.1, max(xe, xb) + 0.145, yt + 0.1)
+        if cc is fix:                        # on the plate's own track
+            a, b = max(a, cc.span[n][0]), min(b, cc.span[n][1])
+        x = find_x(xx + a, xx + b, lambda x: m4_free(x, ye, yt, net) and m3_free(cc, xx, yy, x, ye), mid=(n != "en"))
+        m4.append((x, ye, yt, net))
+        stack(x, ye)
+        m4v(x, ye, yt)
+        cbox(stg, "V4", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        if n == "en":
+            xe = XL + SH + 0.4
+            cbox(stg, "M5", xe - 0.145, yt - 0.1, x + 0.145, yt + 0.1)
+            cbox(stg, "V4", xe - 0.095, yt - 0.095, xe + 0.095, yt + 0.095)
+            cbox(stg, "M4", XL, yt - 0.1, xe + 0.145, yt + 0.1)
+            clabel(stg, "M4", net, XL + 0.2, yt)
+        else:
+            xb = busx[net]
+            cbox(stg, "M5", min(x, xb) - 0.145, yt - 0.1, max(x, xb) + 0.145, yt + 0.1)
 
-# The summing-node switches to vcmi (hacstep_nsw3p/n), above the array at the top of each summing-node bus (TopMetal2,
-# over the ring column), reached by one via stack down to the cell's sp/sn track: no clock line
-# runs beside sp or sn but the switch's own gate line, two tracks away.
-ysw = yc(NR - 1) + e5 + 2.2                  # the cells' lower edge, clear of the ring's TopMetal1
-for s_, xbus in (("p", x0), ("n", x1)):
-    cc = nsw[s_]
-    a, b = cc.span["s" + s_]
-    xx = gr(xbus - (a + b) / 2)
-    inst.append((cc, xx, ysw, {}))
-    stg.insert(pya.DCellInstArray(cc.cell_index(), pya.DTrans(pya.DVector(xx, gr(ysw)))))
-    ys = ysw + cc.ty["s" + s_]
-    assert ys - 0.95 > yc(NR - 1) + e1 + 1.64
-    b1, b2 = BUS2[s_]
-    cbox(stg, "TM2", b1, yc(NR - 4), b2, ys + 1.25)            # the bus, on up over the ring
-    cbox(stg, "TV2", xbus - 0.45, ys - 0.45, xbus + 0.45, ys + 0.45)
-    cbox(stg, "TM1", xbus - 0.95, ys - 0.95, xbus + 0.95, ys + 0.95)
-    cbox(stg, "TV1", xbus - 0.21, ys - 0.21, xbus + 0.21, ys + 0.21)
-    cbox(stg, "M5", xbus - 0.5, ys - 0.5, xbus + 0.5, ys + 0.5)
-    cbox(stg, "V4", xbus - 0.095, ys - 0.095, xbus + 0.095, ys + 0.095)
-    cbox(stg, "M4", xbus - 0.2, ys - 0.2, xbus + 0.2, ys + 0.2)
-    stack(xbus, ys)
-    clabel(stg, "TM2", "s" + s_, xbus, ys + 0.8)
-xpn = [xx for cc, xx, yy, m in inst if cc in nsw.values()]
-for n in ("vss", "psebuf", "vcmi", "vdd"):   # the two cells' rails, gate line and vcmi joined on Metal2
-    y = ysw + nsw["p"].ty[n]
-    cbox(stg, "M2", xpn[0] + nsw["p"].W - 0.1, y - 0.1, xpn[1] + 0.1, y + 0.1)
-clabel(stg, "M2", "vcmi", xpn[0] + nsw["p"].W + 1.0, ysw + nsw["p"].ty["vcmi"])
+# J1: the trim row's lines to the fixed part's (Metal3 between them)
+import itertools
+yTt = {n: yT + grp["15"].ty[{"outp": "ip", "outn": "in", "pabuf": "ph", "psb": "othb"}.get(n, n)] for n in NJ1}
+yFt = {n: yC + fix.ty[n] for n in NJ1}
+xs1 = [gr(xT_end + 0.4 + 0.45 * k) for k in range(len(NJ1))]
+for perm in itertools.permutations(NJ1):
+    if all(abs(yTt[perm[k]] - yFt[perm[i]]) >= 0.42 for k in range(len(perm)) for i in range(k + 1)
+           if perm[k] != perm[i]):
+        break
+else:
+    raise AssertionError("no order for J1")
+for k, n in enumerate(perm):
+    x = xs1[k]
+    cbox(stg, "M2", xT_end - 0.1, yTt[n] - 0.1, x + 0.15, yTt[n] + 0.1)
+    cbox(stg, "M2", x - 0.15, yFt[n] - 0.1, xF + 0.1, yFt[n] + 0.1)
+    cbox(stg, "M3", x - 0.1, min(yTt[n], yFt[n]) - 0.145, x + 0.1, max(yTt[n], yFt[n]) + 0.145)
+    for y in (yTt[n], yFt[n]):
+        cbox(stg, "V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-# Lines along the rows' left end (Metal3, 0.5 um pitch), each joining one net's tracks of every
-# row and of the fixed part (and, for the rails and psebuf, of the summing-node switches)
-LEFT = ["vss", "vdd", "vcm", "inp", "inn", "ps", "pab", "outp", "outn", "pabuf", "psb", "psebuf"]
+# The OTA's channel: Metal4 tracks under row C, one a net, from the left shield to the right one;
+# clocks between the rails, the bias lines (the stage's ports vbp vbpc vbnc vbn) at the bottom
+OTA_T = [("cmfb", 0.3), ("outp", 0.3), ("outn", 0.3), ("vdd", 0.8), ("psbuf", 0.3), ("psb", 0.3), ("vss", 0.8),
+         ("vbp", 0.3), ("vbpc", 0.3), ("vbnc", 0.3), ("vbn", 0.3)]
+ota_y = {}
+y = yC - 0.5
+xo1, xo2 = XL + SH + 0.3, XR - SH - 0.3
+for n, w in OTA_T:
+    yc_ = gr(y - w / 2)
+    ota_y[n] = (yc_, w)
+    cbox(stg, "M4", xo1, yc_ - w / 2, xo2, yc_ + w / 2)
+    clabel(stg, "M4", n, xo1 + 0.3, yc_)
+    y = yc_ - w / 2 - 0.35
+YS = gr(y - 0.15)                            # the reserved strip's upper edge
+def drop3(cc, xx, yy, n, lo, hi, src_y=None):   # Metal3 from a cell's track down to the OTA channel
+    ys = yy + cc.ty[n] if src_y is None else src_y
+    yo = ota_y[n][0]
+    x = find_x(lo, hi, lambda x: m3_free(cc, xx, yy, x, ys, yo), mid=False)
+    cbox(stg, "V2", x - 0.095, ys - 0.095, x + 0.095, ys + 0.095)
+    cbox(stg, "M3", x - 0.1, yo - 0.145, x + 0.1, ys + 0.145)
+    cbox(stg, "V3", x - 0.095, yo - 0.095, x + 0.095, yo + 0.095)
+    m3pad.append((x - 0.1, yo - 0.145, x + 0.1, ys + 0.145))
+for n in ("psbuf", "psb"):
+    drop3(fix, xF, yC, n, xF + fix.span[n][0], xF + fix.span[n][1] if n != "psb" else xF + fix.W - 0.5)
+for n in ("outp", "outn", "cmfb"):
+    drop3(cmf, xM, yC, n, xM + cmf.W - 5.0, xM + cmf.W - 0.3)
+
+# Lines along the rows' left end (Metal3, 0.5 um pitch): rows A and B, and the trim row for the
+# rails and vcm; the rails go on up to the lines under the array and down to the OTA's channel;
+# the stage's ports vss vdd vcm inp inn leave from them on Metal4 under the left shield
 taps = {n: [] for n in LEFT}
-for cc, xx, yy, m in inst:
-    for ln, y in cc.ty.items():
+first = [inst[0], inst[len(ROWS[0])], inst[len(ROWS[0]) + len(ROWS[1])]]
+for cc, xx, yy, m in first:
+    for ln in GRP_SHARED:
         n = m.get(ln, ln)
-        if n in taps and ln in cc.span and cc is not cmf and (cc in nsw.values() and xx == xpn[0] or cc not in nsw.values()):
-            x_in = xx if ln in (GRP_SHARED if cc in grp.values() else ()) else xx + cc.span[ln][0]
-            taps[n].append((yy + y, x_in))
+        if n in taps:
+            taps[n].append((yy + cc.ty[ln], xx))
+yport = {n: gr(yT - 0.6 - 0.5 * k) for k, n in enumerate(["vss", "vdd", "vcm", "inp", "inn"])}
+xleft = {}
 for j, n in enumerate(LEFT):
-    xl = RX0 - 0.8 - 0.5 * j
+    xl = gr(RL - 0.6 - 0.5 * j)
+    xleft[n] = xl
     ys_ = [y for y, _ in taps[n]]
+    if n in yport:
+        ys_.append(yport[n])
+    if n in BAND:
+        ys_.append(BAND[n])
+    if n in ota_y:
+        ys_.append(ota_y[n][0])
     cbox(stg, "M3", xl - 0.1, min(ys_) - 0.145, xl + 0.1, max(ys_) + 0.145)
     for y, x_in in taps[n]:
         cbox(stg, "V2", xl - 0.095, y - 0.095, xl + 0.095, y + 0.095)
         cbox(stg, "M2", xl - 0.145, y - 0.1, x_in + 0.1, y + 0.1)
-    if n in ("vss", "vdd", "vcm", "inp", "inn", "ps", "outp", "outn"):
-        clabel(stg, "M3", n, xl, min(ys_))
-for n in ("pa", "pse"):                      # the other phases: labels on the fixed part's tracks
-    clabel(stg, "M2", n, RX0 + fix.span[n][0], yF + fix.ty[n])
-# the array's summing nodes and its series caps' inner nets, labelled in the top cell
+    if n in yport:
+        y = yport[n]
+        cbox(stg, "V3", xl - 0.095, y - 0.095, xl + 0.095, y + 0.095)
+        cbox(stg, "M4", XL, y - 0.1, xl + 0.145, y + 0.1)
+        clabel(stg, "M4", n, XL + 0.2, y)
+    if n in ota_y:
+        y = ota_y[n][0]
+        cbox(stg, "V3", xl - 0.095, y - 0.095, xl + 0.095, y + 0.095)
+    if n in BAND:
+        y = BAND[n]
+        cbox(stg, "V2", xl - 0.095, y - 0.095, xl + 0.095, y + 0.095)
+
+# the ports at the right edge: ps pa pse vbcm on the CMFB's tracks, carried on under the shield
+for n in ("ps", "pa", "pse", "vbcm"):
+    y = yC + cmf.ty[n]
+    cbox(stg, "M2", xM + cmf.W - 0.1, y - 0.1, XR, y + 0.1)
+    clabel(stg, "M2", n, XR - 0.2, y)
+
+# The summing-node switches to vcmi (hacstep_nsw3p/n) beside the array, just above the TopMetal2 runs
+# of sp / sn; their lines (vss psebuf vcmi vdd) join on Metal3 down to Metal2 lines under the array
+ysw = -0.4
+xsw = {"p": gr(XL + SH + 0.3), "n": gr(XR - SH - 0.3 - nsw["n"].W)}
+jx = {}
+for s_ in "pn":
+    cc = nsw[s_]
+    xx = xsw[s_]
+    inst.append((cc, xx, ysw, {}))
+    stg.insert(pya.DCellInstArray(cc.cell_index(), pya.DTrans(pya.DVector(xx, gr(ysw)))))
+    for k, n in enumerate(("vss", "psebuf", "vcmi", "vdd")):
+        x = gr(xx + cc.W + 0.35 + 0.45 * k) if s_ == "p" else gr(xx - 0.35 - 0.45 * k)
+        jx.setdefault(n, []).append(x)
+        y = ysw + cc.ty[n]
+        cbox(stg, "M2", min(x, xx + cc.W / 2) - 0.15, y - 0.1, max(x, xx + cc.W / 2) + 0.15, y + 0.1)
+        cbox(stg, "M3", x - 0.1, BAND[n] - 0.145, x + 0.1, y + 0.145)
+        for y_ in (y, BAND[n]):
+            cbox(stg, "V2", x - 0.095, y_ - 0.095, x + 0.095, y_ + 0.095)
+for n, y in BAND.items():
+    xa = min(jx[n] + ([xleft[n]] if n in xleft else []) + ([XL] if n == "vcmi" else []) + ([xps] if n == "psebuf" else []))
+    xb = max(jx[n] + ([xps] if n == "psebuf" else []))
+    cbox(stg, "M2", max(xa - 0.15, XL), y - 0.1, xb + 0.15, y + 0.1)
+clabel(stg, "M2", "vcmi", XL + 0.2, BAND["vcmi"])
+
+# sp and sn: TopMetal2 from the array's bus foot out to the edge, down to the strip's corner (a pad
+# there), and up to the summing-node switch; a Metal5 shield (vss) under all of it
+for s_, xbus, sg in (("p", x0, 1), ("n", x1, -1)):
+    edge = XL if s_ == "p" else XR
+    e_in = edge + sg * 0.3                   # TopMetal2 lane: 2 um from 0.3 inside the edge
+    cbox(stg, "TM2", e_in, -3.0, xbus + sg * 1.25, -1.0)
+    cbox(stg, "TM2", e_in, YS, e_in + sg * 2.0, -1.0)
+    cbox(stg, "TM2", edge + sg * 0.2, YS, edge + sg * 2.7, YS + 2.5)     # the pad
+    clabel(stg, "TM2", "s" + s_, edge + sg * 1.45, YS + 1.25)
+    cbox(stg, "M5", edge, -3.25, xbus + sg * 1.5, -0.75)                # the shield
+    cbox(stg, "M5", edge, YS, edge + sg * SH, -0.75)
+    cc = nsw[s_]
+    a, b = cc.span["s" + s_]
+    xs_ = gr(xsw[s_] + (a + b) / 2)
+    ys = ysw + cc.ty["s" + s_]
+    cbox(stg, "TM2", xs_ - 1.0, -3.0, xs_ + 1.0, ys + 1.25)
+    cbox(stg, "TV2", xs_ - 0.45, ys - 0.45, xs_ + 0.45, ys + 0.45)
+    cbox(stg, "TM1", xs_ - 0.95, ys - 0.95, xs_ + 0.95, ys + 0.95)
+    cbox(stg, "TV1", xs_ - 0.21, ys - 0.21, xs_ + 0.21, ys + 0.21)
+    cbox(stg, "M5", xs_ - 0.5, ys - 0.5, xs_ + 0.5, ys + 0.5)
+    cbox(stg, "V4", xs_ - 0.095, ys - 0.095, xs_ + 0.095, ys + 0.095)
+    cbox(stg, "M4", xs_ - 0.2, ys - 0.2, xs_ + 0.2, ys + 0.2)
+    stack(xs_, ys)
+    clabel(stg, "TM2", "s" + s_, xs_, ys + 0.8)
+    xv = gr(-22.0) if s_ == "p" else gr(x1 + 23.1)                     # the shield to vss
+    y = BAND["vss"]
+    stack(xv, y)
+    cbox(stg, "M4", xv - 0.2, y - 0.2, xv + 0.2, y + 0.2)
+    cbox(stg, "V4", xv - 0.095, y - 0.095, xv + 0.095, y + 0.095)
+    assert m4_free(xv, y, y, "vss")
+
+# labels: the array's summing nodes and its series caps' inner nets
 for lay in ("TM1", "TM2"):
     for sh in top.shapes(L[lay + "t"]).each():
         t = sh.dtext
         stg.shapes(L[lay + "t"]).insert(pya.DText(t.string, t.trans))
         cbox(stg, lay + "p", t.x - 0.1, t.y - 0.1, t.x + 0.1, t.y + 0.1)
+clabel(stg, "M2", "pa", xF + fix.span["pa"][0], yC + fix.ty["pa"])
+clabel(stg, "M2", "pse", xF + fix.span["pse"][0], yC + fix.ty["pse"])
 
-# The CMFB's caps (cells/hacstep_cmfb.sp), one row beside its switches: Cs 100 fF a side (8.1 um),
-# the 150 fF divider Cd (9.9 um), Cr 100 fF a side. Each bottom plate (Metal5) takes a stack from its
-# net's track; each top plate (TopMetal1) reaches a Metal5 island below its cap through a TopVia1,
-# and the island drops on Metal4 to its track.
-CAPS = [(8.1, "cmfb", "outp"), (8.1, "cmfb", "outn"), (9.9, "cmfb", "vss"), (8.1, "ra2", "ra1"), (8.1, "rb2", "rb1")]
+# The CMFB's caps (cells/hacstep_cmfb.sp): Cs 100 fF a side (8.1 um), the 150 fF divider Cd (9.9 um),
+# Cr 100 fF a side, one column beside the array over their own lines. A bottom plate (Metal5) takes a
+# Via4 from its line; a top plate reaches a Metal5 island under its cap's lower edge through a
+# TopVia1, and the island a Via4 from its line.
 cmim = {w: ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % w}) for w in (8.1, 9.9)}
-# The row ends with the switch rows (its first cap stands over the CMFB's own switches, Metal5 and
-# up only); each drop keeps clear of the switches' Metal3 gate lines.
-xcm = RX0 + fix.W
-ox, oy = RX0 + 5 * gw - sum(w + 1.7 for w, _, _ in CAPS) + 1.1, yF + 3.2
+ox, oy = gr(min(capx.values()) - 1.2), gr(ysw + nsw["n"].H + 3.0)
+assert ox - 0.7 > x1 + 21.5, ox
 reach = {}
-def drop_x(lo, hi, yt, avoid):
-    for i in range(int((hi - lo) / 0.05) + 1):
-        x_ = gr(hi - 0.05 * i)
-        if all(abs(x_ - a_) >= 0.6 for a_ in avoid) and (x_ > xcm + cmf.W + 0.3 or m3_free(cmf, x_ - xcm, yt - yF)):
-            return x_
-    raise AssertionError("no drop")
 for w, tn, bn in CAPS:
-    stg.insert(pya.DCellInstArray(cmim[w].cell_index(), pya.DTrans(pya.DVector(gr(ox), gr(oy)))))
-    yt = yF + cmf.ty[bn]
-    xb_ = drop_x(ox + 0.5, ox + w - 0.5, yt, [])
-    yv = min(max(yt, oy + 0.5), oy + w - 0.5)
-    stack(xb_, yt)
-    cbox(stg, "M4", xb_ - 0.1, min(yt, yv) - 0.36, xb_ + 0.1, max(yt, yv) + 0.36)     # M4.d
+    stg.insert(pya.DCellInstArray(cmim[w].cell_index(), pya.DTrans(pya.DVector(ox, oy))))
+    xb_, yv = capx[bn], oy + w / 2
     cbox(stg, "V4", xb_ - 0.095, yv - 0.095, xb_ + 0.095, yv + 0.095)
-    yt = yF + cmf.ty[tn]
-    xi, yi = drop_x(ox + 0.9, ox + w - 0.9, yt, [xb_]), oy - 1.51
-    stack(xi, yt)
-    cbox(stg, "M4", xi - 0.1, yi - 0.145, xi + 0.1, yt + 0.145)
+    xi, yi = capx[tn], oy - 1.51
     cbox(stg, "V4", xi - 0.095, yi - 0.095, xi + 0.095, yi + 0.095)
     cbox(stg, "M5", xi - 0.41, yi - 0.41, xi + 0.41, yi + 0.41)
     cbox(stg, "TV1", xi - 0.21, yi - 0.21, xi + 0.21, yi + 0.21)
     cbox(stg, "TM1", xi - 0.82, yi - 0.82, xi + 0.82, oy + 1.5)
-    for n, x_ in ((bn, xb_), (tn, xi)):
-        reach[n] = max(reach.get(n, 0), x_)
-    ox += w + 1.2 + 0.5
-for n, x_ in reach.items():                  # the cap nets' tracks carried out under the caps
-    cbox(stg, "M2", xcm + cmf.W - 0.1, yF + cmf.ty[n] - 0.1, max(x_ + 0.15, xcm + cmf.W + 0.5), yF + cmf.ty[n] + 0.1)
+    for n, y_ in ((bn, yv), (tn, yi)):
+        reach[n] = max(reach.get(n, -1e9), y_)
+    oy = gr(oy + w + 4.3)
+for n, x in capx.items():
+    yt = yC + cmf.ty[n]
+    m4v(x, yt, reach[n])
 for n in ("vbcm", "cmfb"):
-    clabel(stg, "M2", n, RX0 + fix.W + cmf.span[n][0], yF + cmf.ty[n])
+    clabel(stg, "M2", n, xM + cmf.span[n][0], yC + cmf.ty[n])
 opt = pya.SaveLayoutOptions()
 opt.select_cell(stg.cell_index())
 ly.write(CORE, opt)
