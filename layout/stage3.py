@@ -752,7 +752,9 @@ xps = x
 
 # the CMFB caps' lines: Metal4 from the CMFB's tracks (carried to its right end) up beside the array
 CAPS = [(8.1, "cmfb", "outp"), (8.1, "cmfb", "outn"), (9.9, "cmfb", "vss"), (8.1, "ra2", "ra1"), (8.1, "rb2", "rb1")]
-CAPN = ["outp", "cmfb", "outn", "vss", "ra1", "ra2", "rb1", "rb2"]
+# (cmfb between the two cmfb-side plates ra2 and rb2, each output between its own refresh plates:
+# cmfb sees outp and outn alike)
+CAPN = ["vss", "ra1", "outp", "ra2", "cmfb", "rb2", "outn", "rb1"]
 capx = {}
 for k, n in enumerate(CAPN):
     yt = yC + cmf.ty[n]
@@ -805,31 +807,39 @@ for k, n in enumerate(perm):
     for y in (yTt[n], yFt[n]):
         cbox(stg, "V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-# The OTA's channel: Metal4 tracks under row C, one a net, from the left shield to the right one;
-# clocks between the rails, the bias lines (the stage's ports vbp vbpc vbnc vbn) at the bottom
-OTA_T = [("cmfb", 0.3), ("outp", 0.3), ("outn", 0.3), ("vdd", 0.8), ("psbuf", 0.3), ("psb", 0.3), ("vss", 0.8),
-         ("vbp", 0.3), ("vbpc", 0.3), ("vbnc", 0.3), ("vbn", 0.3)]
+# The OTA's channel: Metal4 tracks under row C, one a net, from the left shield to the right one
+# (158 um: neighbours 0.35 um apart couple by about 0.15 fF/um). The clocks at the top, beside row C's
+# own, then vdd; outp and outn 1.2 um apart, cmfb on Metal2 under the middle of that gap (alike to
+# both, and no Metal2 beside it); vss; the bias lines (the stage's ports vbp vbpc vbnc vbn) under
+# vss, away from every clock.
+OTA_T = [("psb", 0.3, 0.35), ("psbuf", 0.3, 0.35), ("vdd", 0.8, 0.35), ("outp", 0.3, 1.2),
+         ("outn", 0.3, 0.35), ("vss", 0.8, 0.35), ("vbp", 0.3, 0.35), ("vbpc", 0.3, 0.35), ("vbnc", 0.3, 0.35),
+         ("vbn", 0.3, 0.35)]
 ota_y = {}
 y = yC - 0.5
 xo1, xo2 = XL + SH + 0.3, XR - SH - 0.3
-for n, w in OTA_T:
+for n, w, gap in OTA_T:
     yc_ = gr(y - w / 2)
-    ota_y[n] = (yc_, w)
+    ota_y[n] = (yc_, w, "M4")
     cbox(stg, "M4", xo1, yc_ - w / 2, xo2, yc_ + w / 2)
     clabel(stg, "M4", n, xo1 + 0.3, yc_)
-    y = yc_ - w / 2 - 0.35
-YS = gr(y - 0.15)                            # the reserved strip's upper edge
+    y = yc_ - w / 2 - gap
+yc_ = gr((ota_y["outp"][0] + ota_y["outn"][0]) / 2)
+ota_y["cmfb"] = (yc_, 0.3, "M2")
+cbox(stg, "M2", xo1, yc_ - 0.15, xo2, yc_ + 0.15)
+clabel(stg, "M2", "cmfb", xo1 + 0.3, yc_)
+YS = gr(y + 0.35 - 0.5)                      # the reserved strip's upper edge
 def drop3(cc, xx, yy, n, lo, hi, src_y=None):   # Metal3 from a cell's track down to the OTA channel
     ys = yy + cc.ty[n] if src_y is None else src_y
     yo = ota_y[n][0]
     x = find_x(lo, hi, lambda x: m3_free(cc, xx, yy, x, ys, yo), mid=False)
     cbox(stg, "V2", x - 0.095, ys - 0.095, x + 0.095, ys + 0.095)
     cbox(stg, "M3", x - 0.1, yo - 0.145, x + 0.1, ys + 0.145)
-    cbox(stg, "V3", x - 0.095, yo - 0.095, x + 0.095, yo + 0.095)
+    cbox(stg, "V3" if ota_y[n][2] == "M4" else "V2", x - 0.095, yo - 0.095, x + 0.095, yo + 0.095)
     m3pad.append((x - 0.1, yo - 0.145, x + 0.1, ys + 0.145))
 for n in ("psbuf", "psb"):
     drop3(fix, xF, yC, n, xF + fix.span[n][0], xF + fix.span[n][1] if n != "psb" else xF + fix.W - 0.5)
-for n in ("outp", "outn", "cmfb"):
+for n in ("outp", "cmfb", "outn"):
     drop3(cmf, xM, yC, n, xM + cmf.W - 5.0, xM + cmf.W - 0.3)
 
 # Lines along the rows' left end (Metal3, 0.5 um pitch): rows A and B, and the trim row for the
@@ -875,6 +885,9 @@ for n in ("ps", "pa", "pse", "vbcm"):
     y = yC + cmf.ty[n]
     cbox(stg, "M2", xM + cmf.W - 0.1, y - 0.1, XR, y + 0.1)
     clabel(stg, "M2", n, XR - 0.2, y)
+y = yC + cmf.ty["-10"]                       # pae: a port of the stage that nothing inside uses
+cbox(stg, "M2", XR - 1.5, y - 0.1, XR, y + 0.1)
+clabel(stg, "M2", "pae", XR - 0.2, y)
 
 # The summing-node switches to vcmi (hacstep_nsw3p/n) beside the array, just above the TopMetal2 runs
 # of sp / sn; their lines (vss psebuf vcmi vdd) join on Metal3 down to Metal2 lines under the array
@@ -970,6 +983,24 @@ opt.select_cell(stg.cell_index())
 ly.write(CORE, opt)
 bb = stg.dbbox()
 print("hacstep_stage3: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(), bb.width() * bb.height(), CORE))
+# where the OTA goes (for its cell and for whoever places it): the strip, the summing-node pads,
+# the channel's tracks, the stage's ports
+print("reserved strip (no shape): (%.3f, %.3f) to (%.3f, %.3f); with it %.1f x %.1f um = %.0f um2"
+      % (XL, YS - RES_H, XR, YS, WSTAGE, bb.top - YS + RES_H, WSTAGE * (bb.top - YS + RES_H)))
+for s_, edge, sg in (("p", XL, 1), ("n", XR, -1)):
+    print("s%s pad: TopMetal2 (%.3f, %.3f) to (%.3f, %.3f); its lane TopMetal2 x %.3f..%.3f, vss shield Metal5 x %.3f..%.3f"
+          % (s_, min(edge + sg * 0.2, edge + sg * 2.7), YS, max(edge + sg * 0.2, edge + sg * 2.7), YS + 2.5,
+             min(edge + sg * 0.3, edge + sg * 2.3), max(edge + sg * 0.3, edge + sg * 2.3), min(edge, edge + sg * SH), max(edge, edge + sg * SH)))
+for n, (y, w, lay) in sorted(ota_y.items(), key=lambda t: -t[1][0]):
+    print("track %-6s y %.3f  %s  width %.2f  x %.3f..%.3f" % (n, y, lay, w, xo1, xo2))
+ports = {}
+for lay in ("M2", "M4", "TM2"):
+    for sh in stg.shapes(L[lay + "t"]).each():
+        t = sh.dtext
+        if abs(t.x - XL) < 0.5 or abs(t.x - XR) < 0.5:
+            ports.setdefault(t.string, []).append("%s (%.2f, %.2f) %s" % ("left" if abs(t.x - XL) < 0.5 else "right", t.x, t.y, lay))
+for n in sorted(ports):
+    print("port %-6s %s" % (n, "; ".join(ports[n])))
 
 # a small picture of the whole stage for docs/ (make layout): $STAGE3_PNG, in the kit's layer colours
 PNG = os.environ.get("STAGE3_PNG")
