@@ -653,7 +653,7 @@ ROWS = [["b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4"], ["t5", "t6", "t7", "t8
 GW = {"b0": "03", "b1": "04", "b2": "075", "r0": "03", "r1": "03", "r2": "03", "r3": "03", "r4": "05"}
 WSTAGE, RES_H = 165.0, 57.0                  # the stage's width (the OTA's at most); the OTA's strip
 gw, gh = grp["15"].W, grp["15"].H
-LEFT = ["vss", "vdd", "vcm", "inp", "inn", "ps", "pab"]    # joins at the rows' left end (Metal3)
+LEFT = ["vss", "inp", "vcm", "inn", "vdd", "ps", "pab"]    # joins at the rows' left end (Metal3; vcm between inp and inn)
 XC = (x0 + x1) / 2                           # the array's centre: the stage is centred on it
 XL = gr(XC - WSTAGE / 2)                     # stage edges
 XR = gr(XL + WSTAGE)
@@ -715,9 +715,9 @@ def find_x(lo, hi, pred, mid=True):
 # B's enables, from just under the array downwards; the trim bits' enables over row C
 CHP = 0.42
 ens = [m["en"] for cc, xx, yy, m in inst if "en" in m]
-lines = ens[:8] + sorted(busx, key=lambda n: busx[n]) + ens[8:15]
-track = {n: gr(YA + 0.4 - k * CHP) for k, n in enumerate(lines)}
-assert track[lines[-1]] - 0.1 > yrow[1] - 0.3
+lines = ens[:8] + [None] + sorted(busx, key=lambda n: busx[n]) + [None] + ens[8:15]   # an empty place between
+track = {n: gr(YA + 0.4 - k * CHP) for k, n in enumerate(lines) if n}                # enables and plates
+assert track[lines[-1]] - 0.1 > yT + gh - 0.5 + 0.31
 for k, n in enumerate(ens[15:]):
     track[n] = gr(yT + gh - 0.5 - k * CHP)
 m4 += [(busx[n], track[n], YPORT, n) for n in busx]          # the buses' feet, down to their lines
@@ -732,7 +732,7 @@ xB = RL + len(ROWS[1]) * gw
 rowB_m = inst[len(ROWS[0])][3]
 BAND = {"vdd": -1.3, "psebuf": -1.9, "vcmi": -2.5, "vss": -3.1}   # lines under the array (Metal2)
 xj = xB + 0.45
-for n, gn in (("ps", "ph"), ("pab", "othb"), ("inp", "ip"), ("inn", "in")):
+for n, gn in (("inp", "ip"), ("ps", "ph"), ("pab", "othb"), ("inn", "in")):    # inp and inn never side by side
     yb, yf = yrow[1] + grp["15"].ty[gn], yC + fix.ty[n]
     x = find_x(xj, xj + 6, lambda x: m4_free(x, yf, yb, n) and m3_free(fix, xF, yC, x, yf) and m3_free(None, 0, 0, x, yb), mid=False)
     cbox(stg, "M2", xB - 0.1, yb - 0.1, x + 0.15, yb + 0.1)
@@ -794,7 +794,7 @@ yTt = {n: yT + grp["15"].ty[{"outp": "ip", "outn": "in", "pabuf": "ph", "psb": "
 yFt = {n: yC + fix.ty[n] for n in NJ1}
 xs1 = [gr(xT_end + 0.4 + 0.45 * k) for k in range(len(NJ1))]
 for perm in itertools.permutations(NJ1):
-    if all(abs(yTt[perm[k]] - yFt[perm[i]]) >= 0.42 for k in range(len(perm)) for i in range(k + 1)
+    if perm.index("outp") < perm.index("vcm") < perm.index("outn") and all(abs(yTt[perm[k]] - yFt[perm[i]]) >= 0.42 for k in range(len(perm)) for i in range(k + 1)
            if perm[k] != perm[i]):
         break
 else:
