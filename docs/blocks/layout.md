@@ -1,4 +1,4 @@
-# Stage 3 drawn: the unit array, the switches, drivers, phase buffers and CMFB (second cut)
+# Stage 3 drawn: the unit array, the switches, drivers, phase buffers and CMFB (third cut: compacted)
 
 Issue 6, part B. One KLayout script on the kit's PCells (cmim, nmos, pmos, ptap1, ntap1),
 `layout/stage3.py`, draws two things:
@@ -7,7 +7,9 @@ Issue 6, part B. One KLayout script on the kit's PCells (cmim, nmos, pmos, ptap1
   cut: XOR against the first cut's GDS is empty);
 - `hacstep_stage3` in `build/layout/stage3_core.gds`: the array as one instance, with below it the 20
   `hacstep_grp` (a cell per size), the fixed switches, the three phase buffers, the output short and
-  the CMFB, and above it the two summing-node switches. The OTA is not drawn yet.
+  the CMFB's switches, beside it the two summing-node switches and the CMFB's caps, and at the
+  bottom a channel for the OTA over an empty strip where the OTA goes (165 x 57 um). The OTA is not
+  drawn yet.
 
     make layout CORE=stage3     # draw both, kit DRC of each (one thread), the array's LVS and C-only extraction, picture
 
@@ -72,67 +74,96 @@ whole-PGA deck, in the schematic and in the extraction alike. They have no DC pa
   34 unit groups, the worst 0.47 um from the centre (bbn, its 95th unit); the single b0 units sit
   1.75 um (p) and 13.75 um (n) from it.
 
-## The switch part and the CMFB (layout/stage3.py, second part; 2026-12-23 04:25-05:10 UTC)
-Drawn against build/layout/dev/hacstep_stage3.sp (the hand-written stage, md5 16522f00, copied to
-build/layout2/hacstep_stage3.sp), cells/hacstep_switch.sp (8399e29b) and cells/hacstep_cmfb.sp
-(e085cbf9) as they stand.
+## The switch part and the CMFB, compacted (layout/stage3.py, second part; 2026-12-23 07:45-08:20 UTC)
+Third cut (branch stage3-compact): the same devices as the second cut (cells/hacstep_stage3.sp,
+cells/hacstep_switch.sp, cells/hacstep_cmfb.sp, no value changed), drawn in 165.0 x 182.6 um =
+30,127 um2 instead of 165.0 x 234.9 um = 38,752 um2, with a strip for the OTA reserved under it.
 
-- **One cell style** (`switch_cell`): a row of NMOS below and a row of PMOS above, in one x order and
-  never one over the other, with between them a channel of Metal2 tracks, one a net at 0.42 um
-  pitch. Each source or drain strip rises (NMOS) or drops (PMOS) on 0.21 um Metal1 to its track; each
-  gate finger has a poly pad outside its row and reaches its track on Metal3. One ptap1 and one
-  1 um ntap1 mid-cell (LU.a/b: 20 um; NBL.a); one pSD run on each side of an ntap (pSD.b); the NWell
-  edge to edge, so that abutted cells' wells merge. The device lists are written by hand in the
-  script, one line a transistor, with the schematic's sizes.
-- **hacstep_grp, one cell a size** (`hacstep_grp_w03`, `_w04`, `_w05`, `_w075`, `_w15`: TG widths
-  0.3, 0.4, 0.5, 0.75, 1.5 um): the driver (two NAND2 and two inverters at L 0.13 um), the taps, the
-  four TGs (NMOS L 0.5, PMOS L 0.25). Every size has the same outline (31.7 x 11.8 um: a TG's width
-  is vertical) and the same tracks, and the shared ones (vss ph othb ip in vcm vdd) run edge to edge,
-  so five cells abut into one row with common lines; vcm lies between side p's lines (ip, bp) and
-  side n's (bn, in): with ip next to in, the trim row's outp-outn lines coupled by 66 fF. Rows:
-  b0 b1 b2 t0 t1 / t2..t6 / t7..t11 (unit groups: ip/in = inp/inn, ph = ps, othb = pab) and r0..r4
-  (trim bits: outp/outn, pabuf, psb).
-- **Bottom plates**: each of the array's 44 Metal4 buses goes on from its foot (4 um below the
-  ring) to its own Metal5 line in a channel under the array (0.45 um pitch), over to its cell, and
-  down on Metal4 to the cell's bp/bn track. Each drop is placed, within the range its track allows,
-  0.44 um or more from every other net's Metal4 and clear of the cell's Metal3 gate lines. The
-  enables leave each cell downwards on Metal4 to ports at the stage's lower edge.
-- **Fixed part, one cell** (`hacstep_fix3`, 90.9 x 21.8 um): side p's base TGs to inp and vcm and Cf's
-  TGs to outp and vcm (16 um in 4 fingers, 8 um in 2, plate side on the inner strips), the three phase
-  buffers (fingers of at most 2 um) and the output short (2 um TG), then side n's switches.
-  The base and Cf plates reach it the same way as the groups'. Its tracks: vcm between side p's
-  lines and side n's, outp and outn each beside its own Cf plate line, cmfb between vbcm and vdd.
-- **CMFB** (cells/hacstep_cmfb.sp): its 16 switches and phase inverters are one cell
-  (`hacstep_cmfb3s`, 24.7 um wide) abutted to the fixed part on the same tracks (pb = ps), so vss vdd vcm pa ps
-  outp outn join without a wire; its five caps (Cs 8.1 um a side, Cd 9.9 um, Cr 8.1 um a side, one
-  cmim instance each) stand in one row ending with the switch rows, the first over its own switches
-  (Metal5 and up only). A bottom plate takes a stack from its net's track; a top plate reaches a
-  Metal5 island under its cap through a TopVia1 and drops to its track; each drop clears the cell's
-  Metal3 gate lines.
-- **Summing-node switches** (`hacstep_nsw3p`, `_nsw3n`: 8 um at L 0.13 um, 4 fingers, sp/sn on the
-  inner strips) sit above the array at the top of each summing-node bus: the TopMetal2 bus goes on
-  over the ring and drops through one stack (TopVia2, TopVia1, Via4..Via2) onto the cell's sp/sn
-  track. The only clock beside sp/sn is the switch's own gate line psebuf, two tracks away
-  (0.23 fF sp-psebuf); psebuf, vcmi and the rails join the two cells along the top on Metal2.
-- **Rows joined** at their left end by Metal3 lines (0.5 um pitch): vss, vdd, vcm, inp, inn, ps,
-  pab, outp, outn, pabuf, psb, psebuf (psebuf and the rails go on up to the summing-node switches).
-- **Labels in the top cell**: the ports (vdd vss inp inn outp outn vcm vcmi ps pse pa, eb_*, et_*,
-  t_*), sp and sn on their TopMetal2 buses, and the series caps' inner nets (cqp1.., qa1.., pa1, pb1)
-  where the array labels them, cmfb and vbcm on the CMFB's tracks.
+    x (um)  -36.6                                                                             128.4
+    y 126.2 |      [array hacstep_array3, its Metal4 buses beside it]   [CMFB caps, one column] |
+    y -0.4  | [nsw3p]                                                              [nsw3n]      |
+    y -1..-3| sp on TopMetal2 out to the edge   (Metal2 lines vss psebuf vcmi vdd)   sn likewise |
+    y -4    | row A: b0 b1 b2 t0..t4 (8 groups)       \   Metal5 over rows A and B: a line a   |
+            | row B: t5..t11 (7 groups)                >  bottom-plate net and a unit enable    |
+            | row C: r0..r4 | J1 | hacstep_fix3 | hacstep_cmfb3s                                |
+    y -47.4 | the OTA's channel: 11 tracks                                                      |
+    y -56.4 |== reserved strip, 165 x 57 um, no shape ========================================|
+    y-113.4   (the sp lane and pad down the left edge, sn down the right, over a vss shield)
+
+- **One cell style, stacked** (`switch_cell(..., stack=True)`): a row of NMOS below, a row of PMOS
+  above, one channel of Metal2 tracks (0.42 um pitch) between them, as before; but each row has
+  its own x order and the PMOS stand over the NMOS. A device takes the first x of its row (0.35 um
+  after the previous one) where none of its strips (Metal1) and gate lines (Metal3) meets one of
+  another net from the other row: an NMOS strip ends at its track and a PMOS strip starts at its
+  own, so they may pass each other only where the PMOS net's track is two or more above the NMOS
+  net's. Same-net neighbours (a TG's halves) are joined at their track by one Metal1 / Metal3
+  shape and one via. The track orders make the pairs stand one over the other: a NAND's two
+  halves, an inverter's, a TG's NMOS under its PMOS (gi two tracks or more under gib, gv under gvb).
+  The device lists are still written by hand, one line a transistor, with the schematic's sizes.
+- **hacstep_grp, one cell a size** (`_w03`, `_w04`, `_w05`, `_w075`, `_w15`): 15.38 x 11.85 um
+  (was 31.7 x 11.8), the same 16 tracks (vss ma mb en ph othb gi gv ip bp vcm bn in gib gvb vdd:
+  vcm between side p's lines and side n's), the shared ones edge to edge so that a row abuts into
+  common lines; bp, bn and en leave upwards on Metal4 anywhere along their tracks (which now run the
+  cell's width), clear of its gate lines.
+- **Rows**: A = b0 b1 b2 t0..t4, B = t5..t11 (unit groups: ip/in = inp/inn, ph = ps, othb = pab),
+  joined at their left end by Metal3 lines (vss inp vcm inn vdd ps pab: vcm between inp and inn);
+  C = the five trim groups (ip/in = outp/outn, ph = pabuf, othb = psb), then the fixed part and
+  the CMFB's switches. The trim row takes outp outn pabuf psb vcm vss vdd from the fixed part through
+  seven short Metal3 joins between them (J1, in an order with vcm between outp and outn); the unit
+  rows take inp, ps, pab, inn from it through four Metal4 joins at row B's right end (the inputs
+  apart, two clocks between).
+- **Fixed part, one cell** (`hacstep_fix3`, 49.2 x 18.5 um, was 90.9 x 21.8): stacked the same way;
+  20 tracks, clocks at the bottom, then vss, the plates under the lines they are switched to
+  (cfp bbp outp inp vcm inn outn bbn cfn: vcm between the sides), psebuf psb pab vdd. psebuf runs on
+  to the cell's right edge and rises on Metal4 to the summing-node switches' lines under the array.
+- **CMFB** (`hacstep_cmfb3s`, 18.9 x 18.5 um with 5 um free at its right end): stacked, abutted to
+  the fixed part on its tracks (vss ps pa pse vcm outp outn vdd), its own nets on the y of
+  fixed-part nets that stop short of its edge (pbc pac ra2 ra1 rb1 rb2 vbcm cmfb). Its five caps
+  (cmim, one instance each) stand in one column beside the array on the right, over their own
+  Metal4 lines, which rise from the cell's free right end (order vss ra1 outp ra2 cmfb rb2 outn rb1:
+  cmfb between the two cmfb-side plates, each output between its own refresh plates). A bottom
+  plate takes a Via4 from its line; a top plate reaches a Metal5 island under its cap through a
+  TopVia1, the island a Via4 from its line.
+- **Metal5 over rows A and B**, 0.42 um pitch from just under the array's bus feet: row A's eight
+  enables, an empty place, the 44 bottom-plate nets in the order of their buses, an empty place,
+  row B's seven enables; the trim enables over row C. A bottom-plate net leaves its array bus at
+  the foot on Metal4 down to its line, runs along it and drops on Metal4 to its cell's bp/bn track;
+  an enable rises on Metal4 to its line and runs along it to the stage's left edge (a Metal4 stub
+  under the shield is the port). Each Metal4 drop keeps 0.44 um from every other Metal4 and clears
+  the cell's gate lines; the drops of row A's first two cells fall between the p buses' feet.
+- **sp and sn**: each leaves its array bus at the foot on TopMetal2 (2 um), runs out to the stage's
+  edge under the array's lower edge, and down the edge (a 2 um lane 0.3 um inside it) to the
+  reserved strip's top corner, where it ends in a 2.5 x 2.5 um TopMetal2 pad labelled sp / sn. All
+  of it runs over a Metal5 shield tied to vss (3 um wide down the edge), so that the ports and
+  lines that pass under it at the edges see vss, not the summing node.
+- **Summing-node switches** (`hacstep_nsw3p/n`, unchanged cells) stand beside the array, just above
+  those TopMetal2 runs; sp / sn rises to each through one stack as before (psebuf, the switch's own
+  gate line, two tracks from it: 0.23 fF). Their vss, psebuf, vcmi and vdd drop on Metal3 to four
+  Metal2 lines under the array's lower edge (under the shield where sp / sn cross), which the rows'
+  rail lines and the fixed part's psebuf reach.
+- **The OTA's channel** under row C, Metal4 tracks from the left shield to the right one
+  (x -33.3..125.1): psb, psbuf (clocks at the top, beside row C), vdd, outp, outn (1.2 um apart),
+  vss, then the bias ports vbp vbpc vbnc vbn away from every clock; cmfb on Metal2 under the middle
+  of the outp-outn gap (alike to both). psbuf and psb drop to it on Metal3 from the fixed part,
+  outp cmfb outn from the CMFB's free end, vss and vdd from the rows' rail lines.
+- **Ports**: at the left edge the enables (Metal4), vss vdd vcm inp inn (Metal4) and vcmi (Metal2);
+  at the right edge ps pa pse vbcm and pae (Metal2; pae reaches nothing inside, as in the
+  schematic); vbp vbpc vbnc vbn on their channel tracks; sp / sn on their pads. Nothing crosses
+  the reserved strip. Coordinates: `make layout` prints them (and the strip's corners).
 
 ## Figures
 | what | figure | command, time (UTC, 2026-12-23) |
 |---|---|---|
-| array alone | 132.3 x 130.2 um, 17,227 um2, unchanged (XOR with the first cut: 0) | `make layout CORE=stage3`, 04:55 |
-| whole drawn stage (all but the OTA) | 165.0 x 234.9 um, 38,752 um2 bounding box | `make layout CORE=stage3`, 05:09 |
+| array alone | 132.3 x 130.2 um, 17,227 um2, unchanged (XOR with the second cut's: 0 shapes) | `make layout CORE=stage3`, 08:16; XOR by build/compact/xor.py |
+| whole drawn stage (all but the OTA) | 165.0 x 182.6 um = 30,127 um2 bounding box (second cut 165.0 x 234.9 = 38,752) | `make layout CORE=stage3`, 08:16 (41 s with both DRC runs and the array's LVS) |
+| with the reserved strip (165 x 57 um) | 165.0 x 239.6 um = 39,532 um2 (budget 40,000) | same (printed) |
 | DRC, both GDS | clean (kit deck with extra rules, no density, one thread) | same (build/layout/drc_stage3*/) |
 | LVS, array | matched | same (`signoff extract signoff/stage3.toml`) |
-| LVS, drawn part of hacstep_stage3 | matched uniquely (array, 20 groups, fixed part, CMFB, summing-node switches) against build/layout/dev/hacstep_stage3.sp without xota (build/layout2/stage3_part.sp) | `signoff extract build/layout2/lvs_part.toml --out build/layout2/lvs_part --to build/layout2/extracted`, 05:07 |
-| LVS, each cell | hacstep_grp_w03/_w04/_w05/_w075/_w15 and hacstep_fix3 matched uniquely | `signoff extract build/layout2/lvs_sw.toml --out build/layout2/lvs_sw --to build/layout2/extracted`, 05:08 |
-| sp, sn wiring | 145.0 / 140.6 fF (array alone 140.4 / 136.5); sp-sn 16.5 fF; to clock lines 0.23 fF each | `python3 build/layout2/caps_core.py build/layout2/extracted/hacstep_stage3.spice sp sn ...` |
-| cmfb wiring | 26.5 fF (9.1 to vss, 5.4 to vdd, 3.1 / 1.9 to the refresh plates rb1 / rb2, 1.7-1.9 to each output) | same |
-| outp, outn wiring | 110 / 116 fF, outp-outn 5.7 fF, 35 fF each to vcm | same |
-| bottom-plate wiring with the routes | unit-group nets 33 to 93 fF (array alone 19 to 50; e.g. t0p 48.0 -> 91.1 fF, 26 fF of it to t1p along the channel), base 211 / 216 (182 / 171), Cf 203 / 204 (180 / 173), trim plates 26 to 62 fF (8 to 25) | same |
+| LVS, drawn part of hacstep_stage3 | matched uniquely, 550 devices and 230 nets each side, against cells/hacstep_stage3.sp without xota (build/compact/stage3_part.sp, with the switch library, the CMFB and the array ahead of it; no port removed) | `signoff extract build/compact/lvs_part.toml --out build/compact/lvs --to build/compact/extracted`, 08:16 (3 s) |
+| sp, sn wiring | 151.2 / 147.1 fF (array alone 140.4 / 136.5; second cut 145.0 / 140.6): +7.5 / +7.7 fF to vss (the TopMetal2 lanes over their shield), +1.9 to vcmi and 0.23 to psebuf (the switch, as before), +0.4-0.5 to vdd; sp-sn 16.45 fF as in the array; to every bottom plate within 0.02 fF of the array alone (base 26.6 / 27.2, Cf 26.3 / 26.8, a unit group 2.1-2.5); to the enables 0.02-0.03 fF each (sp), 0.3 in all; to every other clock under 0.02 | `python3 build/compact/caps.py build/compact/extracted/hacstep_stage3.spice`, `python3 build/compact/spdiff.py ... build/extracted/hacstep_array3.spice` |
+| cmfb wiring | 60.7 fF (second cut 26.5): 17.5 to vss, 15.0 / 14.3 to the cmfb-side refresh plates rb2 / ra2 (their lines beside it), 4.7 to outn and 2.2 to outp, 2.9 to vdd, 2.4 to vbcm | same |
+| outp, outn wiring | 130.5 / 137.9 fF (110 / 116): 23.3 outp-vdd and 31.0 outn-vss (channel neighbours), 14.1 / 15.6 to their own refresh plates ra1 / rb1, 10.7 / 10.8 to inp / inn, outp-outn 8.3 fF (5.7), 3.3 / 3.8 to vcm (35: the second cut's tracks ran beside vcm) | same |
+| bottom-plate wiring with the routes | unit-group nets 35 to 105 fF (second cut 33 to 93; array alone 19 to 50), the largest plate-plate couplings along the Metal5 lines 34 fF (t5n-t6n, t6n-t7n); base 216 / 191 (211 / 216), Cf 213 / 189 (203 / 204), trim plates 24 to 75 fF (26 to 62), xa4-et_4 5.1 fF | same |
 
 The first cut's figures for the array alone (its extracted caps, stage 2's load, the stage-3
 bench with the extracted array), measured 04:16-04:25 UTC and still valid for that cell:
@@ -148,7 +179,7 @@ bench with the extracted array), measured 04:16-04:25 UTC and still valid for th
 Those runs used the hand-written stage of build/layout/dev/ and the OTA as it stood then
 (md5 1e2a1ac8).
 
-Stage 3 on benches/stage3.sp with the whole drawn part extracted (everything but the OTA: the
+Second cut, not rerun on the third: stage 3 on benches/stage3.sp with the whole drawn part extracted (everything but the OTA: the
 flat extraction build/layout2/extracted/hacstep_stage3.spice with sp sn cmfb psbuf psb made ports,
 and the schematic OTA of cells/hacstep_ota.sp, md5 15b2460b, beside it: build/layout2/stage3_drawn.sp),
 `signoff sim build/layout2/stage3_ext.toml stage3 --corner tt -j 1 --out build/layout2/sim_tt`,
@@ -165,14 +196,16 @@ on this bench: it needs a whole-PGA deck with this extraction as stage 3.
   judges the array. cells/hacstep_ota.sp changed while this was drawn
   (md5 15b2460b at 04:50 and 05:08 UTC; the OTA helper resizes it until 05:40): it now has two
   Miller caps of 41 um square (1,681 um2 each) and rppd resistors up to 37 um long.
-- **Area**: the drawn part's bounding box is already 38,752 um2 of the 40,000. The room left inside
-  it: the strips beside the array (about 12 x 130 um on each side) and the top edge. The OTA as
-  sized will not fit without compacting the switch rows: a group cell is 31.7 x 11.8 um for 20
-  small transistors (NMOS and PMOS side by side, a 16-track channel); with the
-  PMOS over the NMOS and the channel shared it would be about half, and the bottom-plate channel
-  (44 lines, 20 um) could go over the rows.
-- The bottom-plate routes' load on stage 2 (above) is not yet simulated; neighbouring channel lines
-  (0.45 um pitch, up to 130 um long) couple plates of one side by up to 26 fF (t0p-t1p).
+- **Area**: 30,127 um2 drawn, 39,532 um2 with the reserved strip, if the OTA fits in 165 x 57 um
+  with its pins on its top edge (inn within 12 um of its left end, to the sp pad; inp within 12 um
+  of its right end, to the sn pad; the rest to the channel's tracks). The margin to 40,000 is
+  468 um2 (2.8 um of height).
+- The third cut's couplings that the second cut did not have: cmfb to the cmfb-side refresh plates
+  (15 fF each, their Metal4 lines side by side up to the caps), outp / outn to their channel
+  neighbours vdd / vss (23 / 31 fF over 158 um); cmfb sees outn by 2.5 fF more than outp. Not yet
+  simulated (stage 3 bench with this extraction and the OTA, CMFB loop).
+- The bottom-plate routes' load on stage 2 is not yet simulated; neighbouring Metal5 lines
+  (0.42 um pitch, up to 130 um long) couple plates of one side by up to 34 fF (t5n-t6n).
 - Couplings worth a second pass (array): sp-sn 16 fF; each Ct bit's own parasitic (about 13 % of a
   Ct); inner nets of the n-side bit-0 quad see sp (0.4 fF each).
 
