@@ -165,6 +165,14 @@ cells/hacstep_switch.sp, cells/hacstep_cmfb.sp, no value changed), drawn in 165.
 | outp, outn wiring | 130.5 / 137.9 fF (110 / 116): 23.3 outp-vdd and 31.0 outn-vss (channel neighbours), 14.1 / 15.6 to their own refresh plates ra1 / rb1, 10.7 / 10.8 to inp / inn, outp-outn 8.3 fF (5.7), 3.3 / 3.8 to vcm (35: the second cut's tracks ran beside vcm) | same |
 | bottom-plate wiring with the routes | unit-group nets 35 to 105 fF (second cut 33 to 93; array alone 19 to 50), the largest plate-plate couplings along the Metal5 lines 34 fF (t5n-t6n, t6n-t7n); base 216 / 191 (211 / 216), Cf 213 / 189 (203 / 204), trim plates 24 to 75 fF (26 to 62), xa4-et_4 5.1 fF | same |
 
+Third cut on the stage-3 bench (benches/stage3.sp with hacstep_stage3 taken from the flat extraction
+build/compact/extracted/hacstep_stage3.spice, sp sn cmfb psbuf psb made ports, and the schematic OTA
+of cells/hacstep_ota.sp as committed, md5 15b2460b, beside it: build/compact/sim/stage3_drawn.sp),
+`signoff sim build/compact/sim/stage3_drawn.toml stage3 --corner tt -j 1 --out build/compact/sim/tt`,
+08:27-08:30 UTC: g_l0 -0.123 %, g_l1 -0.116 %, g_l8 -0.081 %, g_l96 -0.131 %, trim LSB 0.1304 %,
+output CM 0.605 V in every configuration (second cut, same bench and OTA: -0.135, -0.125, -0.121,
+-0.098 %, 0.1301 %). One corner only; stage 2's load from the routes is not on this bench.
+
 The first cut's figures for the array alone (its extracted caps, stage 2's load, the stage-3
 bench with the extracted array), measured 04:16-04:25 UTC and still valid for that cell:
 
@@ -202,8 +210,8 @@ on this bench: it needs a whole-PGA deck with this extraction as stage 3.
   468 um2 (2.8 um of height).
 - The third cut's couplings that the second cut did not have: cmfb to the cmfb-side refresh plates
   (15 fF each, their Metal4 lines side by side up to the caps), outp / outn to their channel
-  neighbours vdd / vss (23 / 31 fF over 158 um); cmfb sees outn by 2.5 fF more than outp. Not yet
-  simulated (stage 3 bench with this extraction and the OTA, CMFB loop).
+  neighbours vdd / vss (23 / 31 fF over 158 um); cmfb sees outn by 2.5 fF more than outp. Seen on
+  the stage-3 bench at tt only (above); not at ss_cold / ff_hot, nor the CMFB loop's margin.
 - The bottom-plate routes' load on stage 2 is not yet simulated; neighbouring Metal5 lines
   (0.42 um pitch, up to 130 um long) couple plates of one side by up to 34 fF (t5n-t6n).
 - Couplings worth a second pass (array): sp-sn 16 fF; each Ct bit's own parasitic (about 13 % of a
