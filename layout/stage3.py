@@ -725,3 +725,457 @@ if PNG:
     lv.save_image(PNG, 600, 840)
     print("picture -> " + PNG)
 
+
+# =============================================================================================
+# The OTA, hacstep_ota (cells/hacstep_ota.sp at s = 1), one cell on the kit's nmos/pmos/rppd/cmim/
+# ptap1/ntap1, written alone to $STAGE3_OTA_GDS (default build/layout/ota.gds) for its own checks.
+# Floorplan (um, x from the left edge, side b on the left, side a on the right, mirror-symmetric
+# about x = W/2 but for the centre devices):
+#   - Four device rows, one finger a PCell instance (ng = 1), neighbours overlapping on their shared
+#     source/drain strip (one diffusion as in a multi-finger device), so that two devices can be
+#     interdigitated: row 1 PMOS (input pair, tail halves), row 2 PMOS (upper sources and the vctl
+#     diode interdigitated, PMOS cascodes, booster loads, reset PMOS, second-stage loads), row 3 NMOS
+#     (NMOS cascodes, boosters, CM control, reset NMOS, second-stage NMOS), row 4 NMOS (fold sinks).
+#   - Between rows, channels of Metal2 tracks (one a net, 0.42 pitch): source/drain strips rise or
+#     drop on Metal1 to their net's track; each run of gates of one net is joined on Metal1 over
+#     its poly pads (a bar) and drops to a track in the gate-side channel. A row's tracks lie on its
+#     own side of a shared channel (lower row's tracks below the upper row's), so no two Metal1
+#     strips meet. Nets go from channel to channel on Metal3 risers; pins rise on Metal4 to the top.
+#   - The inputs come in at the top corners (inn left, inp right), run down the cell's side edges on
+#     Metal3 behind a vss Metal4 guard, and along the bottom (Metal2, vss between them) to the input
+#     pair, which is the bottom row's centre: the outputs' lines are all above, under their own caps.
+#   - The two Miller caps (41 um) stand at the top corners over the sides' devices (Metal5 and up
+#     only): outn's over side b, outp's over side a; each output is on its own cap's bottom plate.
+#   - Under each cap: the fold sinks' resistors (Rsa, Rsb as two 8.5 um strips each, Rsa outermost
+#     on both sides: A B | B A about the axis), Rz, the tail half, the second stage.
+OTA_GDS = os.environ.get("STAGE3_OTA_GDS", os.path.join(os.path.dirname(GDS) or ".", "ota.gds"))
+ota = ly.create_cell("hacstep_ota")
+SWAP = {}
+for a_, b_ in (("o1a", "o1b"), ("fa", "fb"), ("ga", "gb"), ("ta", "tb"), ("sa", "sb"), ("outp", "outn"), ("inp", "inn"), ("za", "zb")):
+    SWAP[a_], SWAP[b_] = b_, a_
+def sw(n):
+    return "|".join(SWAP.get(p, p) for p in n.split("|")[::-1]) if "|" in n else SWAP.get(n, n)
+
+
+def ob(layer, x1, y1, x2, y2):
+    cbox(ota, layer, x1, y1, x2, y2)
+
+
+# An island: kind "n"/"p", l, finger width, strip nets (fingers + 1), gate nets (one a finger);
+# or a tap ("ntap"/"ptap", net). Strips alternate source/drain; a gate sits between two strips.
+def isl(kind, l, wf, strips, gates):
+    strips = strips.split() if isinstance(strips, str) else strips
+    gates = gates.split() if isinstance(gates, str) else gates
+    if len(gates) == 1:
+        gates = gates * (len(strips) - 1)
+    assert len(gates) == len(strips) - 1
+    return (kind, l, wf, strips, gates)
+def alt(n, a, b):              # n fingers, strips a b a b ...
+    return [a if k % 2 == 0 else b for k in range(n + 1)]
+def tap(kind, net):
+    return (kind, 0, 1.0, [net], [])
+def mirror(i):                 # the same island drawn on the other side: order reversed, a <-> b
+    return (i[0], i[1], i[2], [sw(n) for n in i[3][::-1]], [sw(n) for n in i[4][::-1]])
+def iw(i):
+    return 1.0 if i[0] in ("ntap", "ptap") else len(i[4]) * (i[1] + 0.38) + 0.30
+
+
+# ---- the devices, by hand (cells/hacstep_ota.sp; a = the inp side, b = the inn side) ----
+# input pair: 34 fingers of 8 um (L 0.3) on one diffusion, drains d0..d17 between tail strips, fully
+# interdigitated B A B A ... A (each device one end finger); centroids 0.03 um apart
+PAIR_D = "BABABABABABABABABA"
+pair_s = []
+for k, d in enumerate(PAIR_D):
+    pair_s += ["fa" if d == "A" else "fb"] + (["tail"] if k < len(PAIR_D) - 1 else [])
+pair_g = []
+for k in range(len(pair_s) - 1):
+    dn = pair_s[k] if pair_s[k] != "tail" else pair_s[k + 1]
+    pair_g.append("inp" if dn == "fa" else "inn")
+PAIR = isl("p", 0.3, 8.0, pair_s, pair_g)
+MT_A = isl("p", 0.5, 5.0, alt(17, "tail", "vdd"), "vbp")          # tail, half a (17 of 34 fingers)
+# upper sources (6 fingers a side) and the vctl diode (2), one diffusion on vdd, units of two
+# fingers A B B D A A B: both sides' centroids on the diode's
+MPX_U = "ABBDAAB"
+mpx_s = ["vdd"]
+for u in MPX_U:
+    mpx_s += [{"A": "ta", "B": "tb", "D": "vctl"}[u], "vdd"]
+MPX = isl("p", 0.5, 4.0, mpx_s, "vctl")
+MPC_A = isl("p", 0.3, 4.0, alt(17, "ta", "o1a"), "vbpc")         # PMOS cascode a
+MBL_A = isl("p", 0.5, 5.0, "vdd ga vdd", "vbp")                  # booster load a
+MRB = isl("p", 0.25, 5.0, "o1a o1b o1a", "rsb")                  # reset TG, PMOS
+MP2_A = isl("p", 0.5, 5.0, alt(18, "vdd", "outp"), "vbp")         # second-stage load a
+MCA = isl("n", 0.5, 8.0, alt(14, "fa", "o1a"), "ga")              # NMOS cascode a
+MBA = isl("n", 1.0, 8.0, "bs ga", "fa")                          # booster a
+MRA = isl("n", 0.5, 5.0, "o1a o1b o1a", "rs")                    # reset TG, NMOS
+MCTC = isl("n", 0.3, 6.665, alt(3, "nctl", "vctl"), "vbnc")       # CM control cascode (20 um in 3)
+MCTL = isl("n", 1.0, 4.0, alt(4, "vss", "nctl"), "cmfb")          # CM control
+MFX = isl("n", 1.0, 6.4, "nctl sfx", "vbn")                      # fixed part of the CM control
+M2_A = isl("n", 0.13, 2.0, alt(6, "vss", "outp"), "o1a")          # second stage a
+# fold sinks: 17 + 17 fingers of 8 um (L 1), islands A2 B5 A8 B10 A7 B2 (no shared net between
+# the two devices); centroids 0.03 um apart, each device one end island
+SINKS = []
+for d, n in zip("ABABAB", (2, 5, 8, 10, 7, 2)):
+    f, s_ = ("fa", "sa") if d == "A" else ("fb", "sb")
+    SINKS.append(isl("n", 1.0, 8.0, alt(n, s_, f), "vbn"))
+
+# rows: (kind, T side up?, centre islands, middle islands of side a from the centre outward,
+# islands of side a's column from its inner edge outward); side b is the mirror image
+ROWS_OTA = [
+    ("p", True, [PAIR], [tap("ntap", "vdd")], [MT_A, tap("ntap", "vdd")]),
+    ("p", False, [MPX], [MPC_A, MBL_A, tap("ntap", "vdd")], [MP2_A, tap("ntap", "vdd")]),
+    ("n", True, [MCTC, MCTL, MFX], [MBA, MCA, tap("ptap", "vss")], [M2_A, tap("ptap", "vss")]),
+    ("n", False, SINKS, [tap("ptap", "vss")], []),
+]
+EXTRA_L = {1: [MRB], 2: [MRA]}        # the reset TG at the middle's left end (rows 2 and 3)
+GAP_I = 0.6                           # between islands (pSD.b, Act.b)
+# channels: tracks from the bottom, each owned by the row below ("lo") or above ("hi");
+# "x|y": net x on side b's half, y on side a's
+CHANNELS = {
+    "B0": [("inn", "hi"), ("vss", "hi"), ("inp", "hi")],
+    "C1": [("tail", "lo"), ("fa", "lo"), ("fb", "lo"), ("vdd", "lo"),
+           ("vdd", "hi"), ("o1a", "hi"), ("o1b", "hi"), ("ta", "hi"), ("tb", "hi"), ("vctl", "hi"), ("gb|ga", "hi"), ("outn|outp", "hi")],
+    "G23": [("vbp", "lo"), ("vbpc", "lo")],
+    "C2": [("o1a", "lo"), ("o1b", "lo"), ("fb|fa", "lo"), ("gb|ga", "lo"), ("bs", "lo"), ("vctl", "lo"), ("nctl", "lo"), ("sfx", "lo"),
+           ("vss", "lo"), ("outn|outp", "lo"), ("vss", "hi"), ("fa", "hi"), ("fb", "hi"), ("sa", "hi"), ("sb", "hi")],
+    "G4": [("vbn", "lo")],
+}
+ROW_CH = [("B0", "C1"), ("C1", "G23"), ("G23", "C2"), ("C2", "G4")]   # (below, above) of each row
+
+# ---- x: the middle block centred on the axis, the side columns beyond it, then Rz, the sinks'
+# resistors and the input rail; all x below are offsets from the axis on side a
+def span(lst):
+    return sum(iw(i) for i in lst) + GAP_I * max(0, len(lst) - 1)
+HALF_M = max(max(span(c) / 2 + (GAP_I + span(m) if m else 0) for _, _, c, m, _ in ROWS_OTA),
+             max(span(c) / 2 + GAP_I + span(m) + GAP_I + span(EXTRA_L[r]) for r, (_, _, c, m, _) in enumerate(ROWS_OTA) if r in EXTRA_L))
+XS0 = HALF_M + 1.0                        # side columns' inner edge
+WS = max(span(s) for *_, s in ROWS_OTA)
+X_RZ = XS0 + WS + 1.6                     # Rz's body (1 um), clear of the NWell
+RS_W, RS_L = 8.5, 37.0                    # each sink resistor as two parallel strips of w/2 (17 um)
+X_RS1 = X_RZ + 1.0 + 2.0                  # inner strip (side a: Rsb, side b: Rsb)
+X_RS2 = X_RS1 + RS_W + 1.0                # outer strip (Rsa on both sides: A B | B A)
+X_RX = X_RS2 + RS_W + 1.0                 # Rb (side a) / Rfx (side b)
+XH = X_RX + 1.0 + 1.3 + 1.3               # half width: the rail (inputs at 0.5 from the edge)
+W_OTA = 2 * XH
+XM = XH                                   # the axis
+
+# ---- y: rows and channels from the bottom
+ROW_Y, CH_Y = [], {}
+def ch_tracks(ch, y0):                    # track centres from y0, 0.1 more where lo meets hi
+    ys, y, prev = [], y0, None
+    for n, o in CHANNELS[ch]:
+        if prev is not None:
+            y += TRK + (0.1 if prev != o else 0.0)
+        ys.append(gr(y))
+        prev = o
+    CH_Y[ch] = ys
+    return ys[-1]
+ytop = ch_tracks("B0", 0.35)
+for r, (kind, up, c, m, s) in enumerate(ROWS_OTA):
+    isls = c + m + s + EXTRA_L.get(r, [])
+    wmax = max(i[2] for i in isls)
+    lo, hi = ROW_CH[r]
+    if up:                                # gate side below: bars reach wmax + 0.55 below the T edge
+        yT = ytop + 0.45 + 0.55 + wmax if lo[0] in "BG" else ytop + 0.5 + wmax
+        ROW_Y.append(gr(yT))
+        ytop = ch_tracks(hi, yT + 0.5) if hi[0] == "C" else yT
+    else:                                 # T side below (a source/drain channel)
+        yT = ytop + 0.5
+        ROW_Y.append(gr(yT))
+        ytop = ch_tracks(hi, yT + wmax + 0.55 + 0.45)
+H_OTA = gr(ytop + 0.45)
+
+def trk_y(ch, net, owner, x):
+    for k, (n, o) in enumerate(CHANNELS[ch]):
+        parts = n.split("|")
+        nn = parts[0] if len(parts) == 1 or x < XM else parts[1]
+        if o == owner and nn == net:
+            return CH_Y[ch][k], k
+    return None, None
+TRK_X = {}                                # (channel, track index, side) -> x of every connection
+def on_track(ch, k, x):
+    n = CHANNELS[ch][k][0]
+    key = (ch, k, "" if "|" not in n else ("b" if x < XM else "a"))
+    TRK_X.setdefault(key, []).append(x)
+
+# ---- the rows
+BARS = []                                  # (net, x1, x2, y of the bar's centre, row, outer edge)
+PX, NT = [], []                            # PMOS islands' (x1, x2, y1, y2) and ntaps' x, per row
+def strip_to(ch, owner, net, x, y_from):
+    y, k = trk_y(ch, net, owner, x)
+    assert y is not None, (ch, owner, net)
+    ob("M1", x - 0.105, y_from, x + 0.105, y + (0.145 if y > y_from else -0.145))
+    ob("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    on_track(ch, k, x)
+def place(i, x, r):
+    kind, l, wf, strips, gates = i
+    _, up, *_ = ROWS_OTA[r]
+    yT = ROW_Y[r]
+    tch, town = (ROW_CH[r][1], "lo") if up else (ROW_CH[r][0], "hi")
+    gch, gown = (ROW_CH[r][0], "hi") if up else (ROW_CH[r][1], "lo")
+    if kind in ("ntap", "ptap"):
+        y0 = yT - 1.0 if up else yT
+        ota.insert(pya.DCellInstArray(dev(kind + "1", w="1u", l="1u").cell_index(), pya.DTrans(pya.DVector(gr(x), gr(y0)))))
+        strip_to(tch, town, strips[0], x + 0.5, y0 + 0.5)
+        if kind == "ntap":
+            NT.append((r, x, x + 1.0))
+        return
+    pitch = l + 0.38
+    y0 = yT - wf if up else yT
+    cellp = dev("nmos" if kind == "n" else "pmos", w="%gu" % wf, l="%gu" % l, ng="1")
+    for k in range(len(gates)):            # one finger a PCell, overlapping on the shared strip
+        ota.insert(pya.DCellInstArray(cellp.cell_index(), pya.DTrans(pya.DVector(gr(x + k * pitch), gr(y0)))))
+    for k, n in enumerate(strips):
+        strip_to(tch, town, n, x + 0.15 + k * pitch, yT)
+    hw = max(0.15, l / 2)
+    yg = y0 - 0.4 if up else y0 + wf + 0.4
+    for k, g in enumerate(gates):
+        gx = x + 0.34 + l / 2 + k * pitch
+        if up:
+            ob("GP", gx - hw, y0 - 0.55, gx + hw, y0 - 0.18)
+        else:
+            ob("GP", gx - hw, y0 + wf + 0.18, gx + hw, y0 + wf + 0.55)
+        ob("CO", gx - 0.08, yg - 0.08, gx + 0.08, yg + 0.08)
+    k = 0
+    while k < len(gates):                   # runs of one gate net: one Metal1 bar over their pads
+        j = k
+        while j + 1 < len(gates) and gates[j + 1] == gates[k]:
+            j += 1
+        x1, x2 = x + 0.34 + l / 2 + k * pitch - 0.15, x + 0.34 + l / 2 + j * pitch + 0.15
+        ob("M1", x1, yg - 0.15, x2, yg + 0.15)
+        edge = yg - 0.15 if up else yg + 0.15
+        if trk_y(gch, gates[k], gown, (x1 + x2) / 2)[0] is not None:
+            strip_to(gch, gown, gates[k], gr((x1 + x2) / 2), edge)
+        else:
+            BARS.append((gates[k], x1, x2, yg, r, edge))
+        k = j + 1
+    if kind == "p":
+        PX.append((r, x, x + iw(i), min(y0, yT), max(y0 + wf, yT)))
+
+for r, (kind, up, c, m, s) in enumerate(ROWS_OTA):
+    x = XM - span(c) / 2                   # centre
+    for i in c:
+        place(i, x, r)
+        x += iw(i) + GAP_I
+    xa = XM + span(c) / 2 + GAP_I          # middle, side a then its mirror on side b
+    for i in m:
+        place(i, xa, r)
+        place(mirror(i), 2 * XM - xa - iw(i), r)
+        xa += iw(i) + GAP_I
+    xb = XM - span(c) / 2 - GAP_I - span(m) - GAP_I
+    for i in EXTRA_L.get(r, []):
+        place(i, xb - iw(i), r)
+        xb -= iw(i) + GAP_I
+    xs = XM + XS0                          # side columns
+    for i in s:
+        place(i, xs, r)
+        place(mirror(i), 2 * XM - xs - iw(i), r)
+        xs += iw(i) + GAP_I
+
+# ---- connections between channels: Metal3 risers; pins: Metal4 up to the top edge
+M3U, M4U = [], []                          # (x, y1, y2, net) in use on Metal3 / Metal4
+def free(lst, x, y1, y2, net):
+    return all(abs(x - a) >= 0.5 or y2 < b1 - 0.35 or y1 > b2 + 0.35 or n == net for a, b1, b2, n in lst)
+def pick(lst, lo, hi, y1, y2, net):
+    c = (lo + hi) / 2
+    for d in sorted((0.05 * i for i in range(-int((c - lo) / 0.05), int((hi - c) / 0.05) + 1)), key=abs):
+        if free(lst, gr(c + d), y1, y2, net):
+            return gr(c + d)
+    raise AssertionError("no room for %s in %.2f..%.2f" % (net, lo, hi))
+def pt_y(p, x):
+    if p[0] == "t":
+        return trk_y(p[1], p[2], p[3], x)[0]
+    return p[1]                            # ("b", y) a bar or a resistor head (Metal1), ("m3", y) Metal3 only
+def up_from_m1(x, y):                      # Metal1 -> Metal3 at (x, y)
+    ob("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    ob("M2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    ob("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+def riser(net, lo, hi, pts, x=None):
+    ys = [pt_y(p, (lo + hi) / 2) for p in pts]
+    y1, y2 = min(ys), max(ys)
+    if y2 - y1 < 0.5:
+        y1, y2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
+    x = x if x is not None else pick(M3U, lo, hi, y1 - 0.145, y2 + 0.145, net)
+    M3U.append((x, y1 - 0.145, y2 + 0.145, net))
+    ob("M3", x - 0.1, y1 - 0.145, x + 0.1, y2 + 0.145)
+    for p in pts:
+        y = pt_y(p, x)
+        if p[0] == "t":
+            ob("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            on_track(p[1], trk_y(p[1], p[2], p[3], x)[1], x)
+        elif p[0] == "b":
+            up_from_m1(x, y)
+    return x
+def pin(net, lo, hi, p, x=None, label=True):
+    y = pt_y(p, (lo + hi) / 2)
+    if x is None:
+        c = (lo + hi) / 2
+        for d in sorted((0.05 * i for i in range(-int((c - lo) / 0.05), int((hi - c) / 0.05) + 1)), key=abs):
+            if free(M4U, gr(c + d), y - 0.3, H_OTA, net) and free(M3U, gr(c + d), y - 0.3, y + 0.3, net):
+                x = gr(c + d)
+                break
+    assert x is not None and free(M3U, x, y - 0.3, y + 0.3, net), net
+    M3U.append((x, y - 0.3, y + 0.3, net))
+    M4U.append((x, y - 0.3, H_OTA, net))
+    if p[0] == "t":
+        ob("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        on_track(p[1], trk_y(p[1], p[2], p[3], x)[1], x)
+    elif p[0] == "b":
+        up_from_m1(x, y)
+    ob("M3", x - 0.14, y - 0.26, x + 0.14, y + 0.26)
+    ob("V3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    ob("M4", x - 0.1, min(y - 0.2, H_OTA - 0.8), x + 0.1, H_OTA)
+    if label:
+        clabel(ota, "M4", net, x, H_OTA - 0.3)
+    return x
+def bar(net, side=None, row=None):           # the Metal1 bars of a net (side "a"/"b" by x)
+    bs = [b for b in BARS if b[0] == net and (row is None or b[4] == row)
+          and (side is None or (side == "a") == ((b[1] + b[2]) / 2 > XM))]
+    assert bs, (net, side, row)
+    return bs
+def bpt(b):
+    return ("b", b[3])
+
+# the resistors: each sink resistor as two 8.5 um strips (A B | B A about the axis), Rz, Rfx, Rb
+Y_RS = 1.8                                  # bottom heads over the input channel (vss between)
+rs = dev("rppd", w="%gu" % RS_W, l="%gu" % RS_L)
+RES = []                                    # (x of the body's left edge, y of the body, w, l, bottom net, top net)
+for side, sg in (("a", 1), ("b", -1)):
+    for xo, n in ((X_RS1, "sb"), (X_RS2, "sa")):
+        x = XM + xo if sg > 0 else XM - xo - RS_W
+        RES.append((x, Y_RS, RS_W, RS_L, "vss", n))
+RES.append((XM - X_RX - 0.8, Y_RS, 0.8, 37.0, "vss", "sfx"))
+Y_RB = CH_Y["C2"][0] - 0.35 - 0.43 - 9.25     # Rb just under C2: its upper head rises to bs
+RES.append((XM + X_RX, Y_RB, 1.0, 9.25, "vss", "bs"))
+Y_RZ = 2.5
+for sg in (1, -1):
+    RES.append((XM + X_RZ if sg > 0 else XM - X_RZ - 1.0, Y_RZ, 1.0, 5.5, "za" if sg > 0 else "zb", "o1a" if sg > 0 else "o1b"))
+for x, y, w, l, nb, nt in RES:
+    ota.insert(pya.DCellInstArray(dev("rppd", w="%gu" % w, l="%gu" % l).cell_index(), pya.DTrans(pya.DVector(gr(x), gr(y)))))
+    xc_ = gr(x + w / 2)
+    if nt == "bs":                          # upper head up into C2
+        strip_to("C2", "lo", nt, xc_, y + l + 0.2)
+    elif nt in ("sa", "sb", "sfx"):         # upper head down to its C2 track on Metal3
+        riser(nt, xc_, xc_, [("b", y + l + 0.28), ("t", "C2", nt, "hi" if nt in ("sa", "sb") else "lo")], x=xc_)
+    if nb == "vss" and l > 30:              # the long ones: lower head down to B0's vss
+        strip_to("B0", "hi", "vss", xc_, y - 0.2)
+# vss from B0 to C2: on side b beside Rfx, on side a through Rb's lower head
+riser("vss", XM - X_RX - 1.6, XM - X_RX - 1.4, [("t", "B0", "vss", "hi"), ("t", "C2", "vss", "lo")])
+riser("vss", XM + X_RX + 0.5, XM + X_RX + 0.5, [("t", "B0", "vss", "hi"), ("b", Y_RB - 0.28), ("t", "C2", "vss", "lo")])
+
+# the Miller caps at the top corners, over each side (Metal5 bottom plate = the output)
+CAP = 41.0
+OY = H_OTA - 0.3 - 0.6 - CAP
+cm41 = dev("cmim", w="%gu" % CAP, l="%gu" % CAP)
+for sg, zn in ((1, "za"), (-1, "zb")):
+    ox = W_OTA - 2.6 - 0.6 - CAP if sg > 0 else 2.6 + 0.6
+    ota.insert(pya.DCellInstArray(cm41.cell_index(), pya.DTrans(pya.DVector(gr(ox), gr(OY)))))
+    # top plate (Rz's far end): a TopMetal1 tongue out of the cap's lower edge to a TopVia1 on a
+    # Metal5 island, down to Metal4 and over to Rz's lower head (as the CMFB's caps)
+    xr = [r_[0] + 0.5 for r_ in RES if r_[4] == zn][0]
+    assert ox + 1.2 < xr < ox + CAP - 1.2
+    yi = OY - 1.51
+    ob("M5", xr - 0.41, yi - 0.41, xr + 0.41, yi + 0.41)
+    ob("TV1", xr - 0.21, yi - 0.21, xr + 0.21, yi + 0.21)
+    ob("TM1", xr - 0.82, yi - 0.82, xr + 0.82, OY + 1.5)
+    ob("V4", xr - 0.095, yi - 0.095, xr + 0.095, yi + 0.095)
+    yh = Y_RZ - 0.28                       # Rz's lower head
+    up_from_m1(xr, yh)
+    ob("M3", xr - 0.14, yh - 0.26, xr + 0.14, yh + 0.26)
+    ob("V3", xr - 0.095, yh - 0.095, xr + 0.095, yh + 0.095)
+    ob("M4", xr - 0.15, yh - 0.2, xr + 0.15, yi + 0.2)
+    M3U.append((xr, yh - 0.3, yh + 0.3, zn))
+    M4U.append((xr, yh - 0.3, yi + 0.3, zn))
+    # Rz's upper head (o1) up to its C1 track
+    o1 = "o1a" if sg > 0 else "o1b"
+    riser(o1, xr, xr, [("b", Y_RZ + 5.5 + 0.28), ("t", "C1", o1, "hi")], x=xr)
+
+# inputs: Metal3 down the side edges from the top corners, onto B0's tracks; a vss Metal4 guard
+# between each and the caps' plates
+for net, x in (("inn", 0.5), ("inp", W_OTA - 0.5)):
+    y, k = trk_y("B0", net, "hi", x)
+    ob("M3", x - 0.1, y - 0.145, x + 0.1, H_OTA)
+    ob("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    on_track("B0", k, x)
+    clabel(ota, "M3", net, x, H_OTA - 0.3)
+    xg = 1.55 if x < XM else W_OTA - 1.55
+    ob("M4", xg - 0.45, 0.2, xg + 0.45, H_OTA)
+    M4U.append((xg, 0.2, H_OTA, "vss"))
+for xg in (1.55, W_OTA - 1.55):             # the guards' foot on B0's vss
+    y, k = trk_y("B0", "vss", "hi", xg)
+    ob("V2", xg - 0.095, y - 0.095, xg + 0.095, y + 0.095)
+    ob("M3", xg - 0.14, y - 0.26, xg + 0.14, y + 0.26)
+    ob("V3", xg - 0.095, y - 0.095, xg + 0.095, y + 0.095)
+    on_track("B0", k, xg)
+    M3U.append((xg, y - 0.3, y + 0.3, "vss"))
+
+# risers, each over the bar it joins (a bar's x range) or where given
+for s_ in "ab":
+    o1, f, g = ("o1" + s_, "f" + s_, "g" + s_)
+    b = bar(g, s_, 2)[0]                    # NMOS cascode's gates: Mbl's drain (C1) to Mba's (C2)
+    riser(g, b[1] + 0.2, b[2] - 0.2, [("t", "C1", g, "hi"), bpt(b), ("t", "C2", g, "lo")])
+    b = bar(f, s_, 2)[0]                    # the booster's gate on the fold node: C1, Mca's source, the sinks
+    riser(f, b[1] + 0.1, b[2] - 0.1, [("t", "C1", f, "lo"), bpt(b), ("t", "C2", f, "lo"), ("t", "C2", f, "hi")])
+    b = bar(o1, s_, 2)[0]                   # o1: Mpc's drain (C1), M2's gates, Mca's drain (C2)
+    riser(o1, b[1] + 0.1, b[2] - 0.1, [("t", "C1", o1, "hi"), bpt(b), ("t", "C2", o1, "lo")])
+    for b in bar("vbp", s_, 0):             # tail halves' gates up to G23's vbp
+        riser("vbp", b[1] + 0.3, b[2] - 0.3, [bpt(b), ("t", "G23", "vbp", "lo")])
+    # output: Mp2 (C1) to M2 (C2) in the side column, then on Metal4 up to the top edge under the
+    # output's own cap, with Via4 into its bottom plate
+    out = "outp" if s_ == "a" else "outn"
+    xo0 = XM + XS0 if s_ == "a" else XM - XS0 - 3.0
+    xo = riser(out, xo0, xo0 + 3.0, [("t", "C1", out, "hi"), ("t", "C2", out, "lo")])
+    yo = trk_y("C1", out, "hi", xo)[0]
+    pin(out, xo, xo, ("m3", yo), x=xo)
+    ob("M4", xo - 0.15, max(yo, OY + 0.5), xo + 0.15, H_OTA)
+    for k in range(6):
+        yv = OY + 1.0 + k * (H_OTA - 2.5 - OY) / 5
+        if yv > yo + 0.5:
+            ob("V4", xo - 0.095, yv - 0.095, xo + 0.095, yv + 0.095)
+b = bar("vctl", None, 1)[0]                 # upper mirror: vctl from the diode (C1) over the gates to Mctc (C2)
+riser("vctl", b[1] + 0.5, b[2] - 0.5, [("t", "C1", "vctl", "hi"), bpt(b), ("t", "C2", "vctl", "lo")])
+b = bar("vbn", None, 2)[0]                  # Mfx's gate up to the sinks' vbn line (G4)
+riser("vbn", b[1], b[2], [bpt(b), ("t", "G4", "vbn", "lo")])
+for x in (XM - HALF_M + 0.5, XM + HALF_M - 0.5, XM - XS0 - WS + 1.0, XM + XS0 + WS - 1.0):
+    riser("vdd", x - 1.0, x + 1.0, [("t", "C1", "vdd", "lo"), ("t", "C1", "vdd", "hi")])
+for x in (XM - HALF_M + 0.5, XM + HALF_M - 0.5):
+    riser("vss", x - 1.0, x + 1.0, [("t", "C2", "vss", "lo"), ("t", "C2", "vss", "hi")])
+
+# pins on the top edge: Metal4 from their line or gate bar (inputs and outputs drawn above)
+pin("rsb", bar("rsb")[0][1] + 0.15, bar("rsb")[0][2] - 0.15, bpt(bar("rsb")[0]))
+pin("rs", bar("rs")[0][1] + 0.15, bar("rs")[0][2] - 0.15, bpt(bar("rs")[0]))
+pin("vbnc", bar("vbnc")[0][1] + 0.15, bar("vbnc")[0][2] - 0.15, bpt(bar("vbnc")[0]))
+pin("cmfb", bar("cmfb")[0][1] + 0.15, bar("cmfb")[0][2] - 0.15, bpt(bar("cmfb")[0]))
+pin("vbp", XM - 12, XM - 6, ("t", "G23", "vbp", "lo"))
+pin("vbpc", XM + 6, XM + 12, ("t", "G23", "vbpc", "lo"))
+pin("vdd", XM - 20, XM - 14, ("t", "C1", "vdd", "hi"))
+pin("vss", XM + 14, XM + 20, ("t", "C2", "vss", "hi"))
+pin("vbn", XM + 20, XM + 26, ("t", "G4", "vbn", "lo"))
+
+# Metal2 tracks over the span of their connections
+for (ch, k, part), xs in TRK_X.items():
+    y = CH_Y[ch][k]
+    a, b = min(xs) - 0.15, max(xs) + 0.15
+    if b - a < 0.8:
+        a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
+    ob("M2", a, y - 0.1, b, y + 0.1)
+
+# NWell over both PMOS rows (the side columns' too); pSD over each run of PMOS between ntaps
+px1 = min(p[1] for p in PX + [(0, n[1], n[2], 0, 0) for n in NT]) - 0.31
+px2 = max(p[2] for p in PX + [(0, n[1], n[2], 0, 0) for n in NT]) + 0.31
+ob("NW", px1, min(p[3] for p in PX) - 0.31, px2, max(p[4] for p in PX) + 0.31)
+for r in (0, 1):
+    items = sorted([(p[1], p[2], p[3], p[4], "p") for p in PX if p[0] == r] + [(n[1], n[2], 0, 0, "t") for n in NT if n[0] == r])
+    run = []
+    for it in items + [(0, 0, 0, 0, "t")]:
+        if it[4] == "p":
+            run.append(it)
+        elif run:
+            ob("PSD", run[0][0] - 0.18, min(q[2] for q in run) - 0.3, run[-1][1] + 0.18, max(q[3] for q in run) + 0.3)
+            run = []
+
+ow = pya.SaveLayoutOptions()
+ow.select_cell(ota.cell_index())
+os.makedirs(os.path.dirname(OTA_GDS) or ".", exist_ok=True)
+ly.write(OTA_GDS, ow)
+bo = ota.dbbox()
+print("hacstep_ota: %.1f x %.1f um = %.0f um2 -> %s" % (bo.width(), bo.height(), bo.width() * bo.height(), OTA_GDS))
