@@ -826,16 +826,19 @@ ROWS_OTA = [
     ("n", True, [MCTC, MCTL, MFX], [MBA, MCA, tap("ptap", "vss")], [M2_A, tap("ptap", "vss")]),
     ("n", False, SINKS, [tap("ptap", "vss")], []),
 ]
-EXTRA_L = {1: [MRB], 2: [MRA]}        # the reset TG at the middle's left end (rows 2 and 3)
+# the reset TG: its PMOS at the middle's left end, its NMOS at the right end, so that o1a's and
+# o1b's lines are as long (each runs to the far end in one channel)
+EXTRA_L = {1: [MRB]}
+EXTRA_R = {2: [MRA]}
 GAP_I = 0.6                           # between islands (pSD.b, Act.b)
 # channels: tracks from the bottom, each owned by the row below ("lo") or above ("hi");
 # "x|y": net x on side b's half, y on side a's
 CHANNELS = {
     "B0": [("inn", "hi"), ("vss", "hi"), ("inp", "hi")],
     "C1": [("tail", "lo"), ("fa", "lo"), ("fb", "lo"), ("vdd", "lo"),
-           ("vdd", "hi"), ("o1a", "hi"), ("o1b", "hi"), ("ta", "hi"), ("tb", "hi"), ("vctl", "hi"), ("gb|ga", "hi"), ("outn|outp", "hi")],
+           ("vdd", "hi"), ("ta", "hi"), ("o1a", "hi"), ("vctl", "hi"), ("o1b", "hi"), ("tb", "hi"), ("gb|ga", "hi"), ("outn|outp", "hi")],
     "G23": [("vbp", "lo"), ("vbpc", "lo")],
-    "C2": [("o1a", "lo"), ("o1b", "lo"), ("fb|fa", "lo"), ("gb|ga", "lo"), ("bs", "lo"), ("vctl", "lo"), ("nctl", "lo"), ("sfx", "lo"),
+    "C2": [("gb|ga", "lo"), ("o1a", "lo"), ("vctl", "lo"), ("o1b", "lo"), ("fb|fa", "lo"), ("bs", "lo"), ("nctl", "lo"), ("sfx", "lo"),
            ("vss", "lo"), ("outn|outp", "lo"), ("vss", "hi"), ("fa", "hi"), ("fb", "hi"), ("sa", "hi"), ("sb", "hi")],
     "G4": [("vbn", "lo")],
 }
@@ -846,7 +849,8 @@ ROW_CH = [("B0", "C1"), ("C1", "G23"), ("G23", "C2"), ("C2", "G4")]   # (below, 
 def span(lst):
     return sum(iw(i) for i in lst) + GAP_I * max(0, len(lst) - 1)
 HALF_M = max(max(span(c) / 2 + (GAP_I + span(m) if m else 0) for _, _, c, m, _ in ROWS_OTA),
-             max(span(c) / 2 + GAP_I + span(m) + GAP_I + span(EXTRA_L[r]) for r, (_, _, c, m, _) in enumerate(ROWS_OTA) if r in EXTRA_L))
+             max(span(c) / 2 + GAP_I + span(m) + GAP_I + span(E[r]) for E in (EXTRA_L, EXTRA_R)
+                 for r, (_, _, c, m, _) in enumerate(ROWS_OTA) if r in E))
 XS0 = HALF_M + 1.0                        # side columns' inner edge
 WS = max(span(s) for *_, s in ROWS_OTA)
 X_RZ = XS0 + WS + 1.6                     # Rz's body (1 um), clear of the NWell
@@ -871,7 +875,7 @@ def ch_tracks(ch, y0):                    # track centres from y0, 0.1 more wher
     return ys[-1]
 ytop = ch_tracks("B0", 0.35)
 for r, (kind, up, c, m, s) in enumerate(ROWS_OTA):
-    isls = c + m + s + EXTRA_L.get(r, [])
+    isls = c + m + s + EXTRA_L.get(r, []) + EXTRA_R.get(r, [])
     wmax = max(i[2] for i in isls)
     lo, hi = ROW_CH[r]
     if up:                                # gate side below: bars reach wmax + 0.55 below the T edge
@@ -965,6 +969,10 @@ for r, (kind, up, c, m, s) in enumerate(ROWS_OTA):
     for i in EXTRA_L.get(r, []):
         place(i, xb - iw(i), r)
         xb -= iw(i) + GAP_I
+    xr_ = XM + span(c) / 2 + GAP_I + span(m) + GAP_I
+    for i in EXTRA_R.get(r, []):
+        place(i, xr_, r)
+        xr_ += iw(i) + GAP_I
     xs = XM + XS0                          # side columns
     for i in s:
         place(i, xs, r)
