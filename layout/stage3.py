@@ -1066,8 +1066,7 @@ for x, y, w, l, nb, nt in RES:
         riser(nt, xc_, xc_, [("b", y + l + 0.28), ("t", "C2", nt, "hi" if nt in ("sa", "sb") else "lo")], x=xc_)
     if nb == "vss" and l > 30:              # the long ones: lower head down to B0's vss
         strip_to("B0", "hi", "vss", xc_, y - 0.2)
-# vss from B0 to C2: on side b beside Rfx, on side a through Rb's lower head
-riser("vss", XM - X_RX - 1.6, XM - X_RX - 1.4, [("t", "B0", "vss", "hi"), ("t", "C2", "vss", "lo")])
+# vss from B0 to C2 through Rb's lower head (and along the guards at the edges, below)
 riser("vss", XM + X_RX + 0.5, XM + X_RX + 0.5, [("t", "B0", "vss", "hi"), ("b", Y_RB - 0.28), ("t", "C2", "vss", "lo")])
 
 # the Miller caps at the top corners, over each side (Metal5 bottom plate = the output)
@@ -1108,13 +1107,23 @@ for net, x in (("inn", 0.5), ("inp", W_OTA - 0.5)):
     xg = 1.55 if x < XM else W_OTA - 1.55
     ob("M4", xg - 0.45, 0.2, xg + 0.45, H_OTA)
     M4U.append((xg, 0.2, H_OTA, "vss"))
-for xg in (1.55, W_OTA - 1.55):             # the guards' foot on B0's vss
+for xg in (1.55, W_OTA - 1.55):             # the guards on Metal3 and Metal4, from B0's vss to the top
     y, k = trk_y("B0", "vss", "hi", xg)
     ob("V2", xg - 0.095, y - 0.095, xg + 0.095, y + 0.095)
-    ob("M3", xg - 0.14, y - 0.26, xg + 0.14, y + 0.26)
-    ob("V3", xg - 0.095, y - 0.095, xg + 0.095, y + 0.095)
+    ob("M3", xg - 0.3, y - 0.145, xg + 0.3, H_OTA)
+    for j in range(8):
+        yv = y + j * (H_OTA - 1.0 - y) / 7
+        ob("V3", xg - 0.095, yv - 0.095, xg + 0.095, yv + 0.095)
     on_track("B0", k, xg)
-    M3U.append((xg, y - 0.3, y + 0.3, "vss"))
+    y, k = trk_y("C2", "vss", "lo", xg)
+    ob("V2", xg - 0.095, y - 0.095, xg + 0.095, y + 0.095)
+    on_track("C2", k, xg)
+    M3U.append((xg, 0.0, H_OTA, "vss"))
+
+# a vss Metal3 cover over the input lines along the bottom, between the guards: no output, bias or
+# clock line sees them from above
+ob("M3", 1.25, CH_Y["B0"][0] - 0.3, W_OTA - 1.25, CH_Y["B0"][-1] + 0.25)
+M3U.append((XM, 0.0, CH_Y["B0"][-1] + 0.3, "vss"))
 
 # risers, each over the bar it joins (a bar's x range) or where given
 for s_ in "ab":
@@ -1187,3 +1196,4 @@ os.makedirs(os.path.dirname(OTA_GDS) or ".", exist_ok=True)
 ly.write(OTA_GDS, ow)
 bo = ota.dbbox()
 print("hacstep_ota: %.1f x %.1f um = %.0f um2 -> %s" % (bo.width(), bo.height(), bo.width() * bo.height(), OTA_GDS))
+print("OTA rows' T edges %s, channels %s, H %.2f, W %.2f" % (ROW_Y, {k: (v[0], v[-1]) for k, v in CH_Y.items()}, H_OTA, W_OTA))
