@@ -832,14 +832,14 @@ EXTRA_L = {1: [MRB]}
 EXTRA_R = {2: [MRA]}
 GAP_I = 0.6                           # between islands (pSD.b, Act.b)
 # channels: tracks from the bottom, each owned by the row below ("lo") or above ("hi");
-# "x|y": net x on side b's half, y on side a's
+# "x|y": net x on side b's half, y on side a's; "m/s": net m in the middle, s in the side columns
 CHANNELS = {
     "B0": [("inn", "hi"), ("vss", "hi"), ("inp", "hi")],
     "C1": [("tail", "lo"), ("fa", "lo"), ("fb", "lo"), ("vdd", "lo"),
-           ("vdd", "hi"), ("ta", "hi"), ("o1a", "hi"), ("vctl", "hi"), ("o1b", "hi"), ("tb", "hi"), ("gb|ga", "hi"), ("outn|outp", "hi")],
+           ("vdd", "hi"), ("ta", "hi"), ("o1a", "hi"), ("vctl", "hi"), ("o1b", "hi"), ("tb", "hi"), ("gb|ga/outn|outp", "hi")],
     "G23": [("vbp", "lo"), ("vbpc", "lo")],
-    "C2": [("gb|ga", "lo"), ("o1a", "lo"), ("vctl", "lo"), ("o1b", "lo"), ("fb|fa", "lo"), ("bs", "lo"), ("nctl", "lo"), ("sfx", "lo"),
-           ("vss", "lo"), ("outn|outp", "lo"), ("vss", "hi"), ("fa", "hi"), ("fb", "hi"), ("sa", "hi"), ("sb", "hi")],
+    "C2": [("gb|ga", "lo"), ("o1a", "lo"), ("vctl", "lo"), ("o1b", "lo"), ("fb|fa", "lo"), ("bs", "lo"), ("nctl/outn|outp", "lo"), ("sfx", "lo"),
+           ("vss", "lo"), ("vss", "hi"), ("fa", "hi"), ("fb", "hi"), ("sa", "hi"), ("sb", "hi")],
     "G4": [("vbn", "lo")],
 }
 ROW_CH = [("B0", "C1"), ("C1", "G23"), ("G23", "C2"), ("C2", "G4")]   # (below, above) of each row
@@ -888,18 +888,22 @@ for r, (kind, up, c, m, s) in enumerate(ROWS_OTA):
         ytop = ch_tracks(hi, yT + wmax + 0.55 + 0.45)
 H_OTA = gr(ytop + 0.45)
 
+def part(n, x):                           # the net a track carries at x, and that part's key
+    io = ""
+    if "/" in n:                          # "inner/outer": the middle, or the side columns beyond
+        io = "i" if abs(x - XM) < XS0 - 0.5 else "o"
+        n = n.split("/")[0 if io == "i" else 1]
+    if "|" in n:
+        return n.split("|")[0 if x < XM else 1], io + ("b" if x < XM else "a")
+    return n, io
 def trk_y(ch, net, owner, x):
     for k, (n, o) in enumerate(CHANNELS[ch]):
-        parts = n.split("|")
-        nn = parts[0] if len(parts) == 1 or x < XM else parts[1]
-        if o == owner and nn == net:
+        if o == owner and part(n, x)[0] == net:
             return CH_Y[ch][k], k
     return None, None
-TRK_X = {}                                # (channel, track index, side) -> x of every connection
+TRK_X = {}                                # (channel, track index, part) -> x of every connection
 def on_track(ch, k, x):
-    n = CHANNELS[ch][k][0]
-    key = (ch, k, "" if "|" not in n else ("b" if x < XM else "a"))
-    TRK_X.setdefault(key, []).append(x)
+    TRK_X.setdefault((ch, k, part(CHANNELS[ch][k][0], x)[1]), []).append(x)
 
 # ---- the rows
 BARS = []                                  # (net, x1, x2, y of the bar's centre, row, outer edge)
@@ -1045,7 +1049,6 @@ def bpt(b):
 
 # the resistors: each sink resistor as two 8.5 um strips (A B | B A about the axis), Rz, Rfx, Rb
 Y_RS = 1.8                                  # bottom heads over the input channel (vss between)
-rs = dev("rppd", w="%gu" % RS_W, l="%gu" % RS_L)
 RES = []                                    # (x of the body's left edge, y of the body, w, l, bottom net, top net)
 for side, sg in (("a", 1), ("b", -1)):
     for xo, n in ((X_RS1, "sb"), (X_RS2, "sa")):
@@ -1169,7 +1172,7 @@ pin("vss", XM + 14, XM + 20, ("t", "C2", "vss", "hi"))
 pin("vbn", XM + 20, XM + 26, ("t", "G4", "vbn", "lo"))
 
 # Metal2 tracks over the span of their connections
-for (ch, k, part), xs in TRK_X.items():
+for (ch, k, _), xs in TRK_X.items():
     y = CH_Y[ch][k]
     a, b = min(xs) - 0.15, max(xs) + 0.15
     if b - a < 0.8:
