@@ -858,7 +858,11 @@ RS_W, RS_L = 8.5, 37.0                    # each sink resistor as two parallel s
 X_RS1 = X_RZ + 1.0 + 2.0                  # inner strip (side a: Rsb, side b: Rsb)
 X_RS2 = X_RS1 + RS_W + 1.0                # outer strip (Rsa on both sides: A B | B A)
 X_RX = X_RS2 + RS_W + 1.0                 # Rb (side a) / Rfx (side b)
-XH = X_RX + 1.0 + 1.3 + 1.3               # half width: the rail (inputs at 0.5 from the edge)
+XH0 = X_RX + 1.0 + 1.3 + 1.3              # half width: the rail (inputs at 0.5 from the edge)
+# the cell may be drawn wider (OTA_WIDTH, e.g. the stage's width), so that its input pins lie under
+# the summing nodes' lines down the stage's edges; the rails take the difference
+OTA_WIDTH = float(os.environ.get("STAGE3_OTA_WIDTH", "0"))
+XH = max(XH0, OTA_WIDTH / 2)
 W_OTA = 2 * XH
 XM = XH                                   # the axis
 
@@ -1077,7 +1081,7 @@ CAP = 41.0
 OY = H_OTA - 0.3 - 0.6 - CAP
 cm41 = dev("cmim", w="%gu" % CAP, l="%gu" % CAP)
 for sg, zn in ((1, "za"), (-1, "zb")):
-    ox = W_OTA - 2.6 - 0.6 - CAP if sg > 0 else 2.6 + 0.6
+    ox = XM + XH0 - 2.6 - 0.6 - CAP if sg > 0 else XM - XH0 + 2.6 + 0.6
     ota.insert(pya.DCellInstArray(cm41.cell_index(), pya.DTrans(pya.DVector(gr(ox), gr(OY)))))
     # top plate (Rz's far end): a TopMetal1 tongue out of the cap's lower edge to a TopVia1 on a
     # Metal5 island, down to Metal4 and over to Rz's lower head (as the CMFB's caps)
