@@ -858,10 +858,10 @@ RS_W, RS_L = 8.5, 37.0                    # each sink resistor as two parallel s
 X_RS1 = X_RZ + 1.0 + 2.0                  # inner strip (side a: Rsb, side b: Rsb)
 X_RS2 = X_RS1 + RS_W + 1.0                # outer strip (Rsa on both sides: A B | B A)
 X_RX = X_RS2 + RS_W + 1.0                 # Rb (side a) / Rfx (side b)
-XH0 = X_RX + 1.0 + 1.3 + 1.3              # half width: the rail (inputs at 0.5 from the edge)
+XH0 = X_RX + 1.0 + 4.6                    # half width: the rail (input line, guard; the cap 2.6 from the guard)
 # the cell may be drawn wider (OTA_WIDTH, e.g. the stage's width), so that its input pins lie under
 # the summing nodes' lines down the stage's edges; the rails take the difference
-OTA_WIDTH = float(os.environ.get("STAGE3_OTA_WIDTH", "0"))
+OTA_WIDTH = float(os.environ.get("STAGE3_OTA_WIDTH", "165"))   # the stage's width
 XH = max(XH0, OTA_WIDTH / 2)
 W_OTA = 2 * XH
 XM = XH                                   # the axis
@@ -1081,7 +1081,7 @@ CAP = 41.0
 OY = H_OTA - 0.3 - 0.6 - CAP
 cm41 = dev("cmim", w="%gu" % CAP, l="%gu" % CAP)
 for sg, zn in ((1, "za"), (-1, "zb")):
-    ox = XM + XH0 - 2.6 - 0.6 - CAP if sg > 0 else XM - XH0 + 2.6 + 0.6
+    ox = XM + X_RX + 1.0 - 0.6 - CAP if sg > 0 else XM - X_RX - 1.0 + 0.6
     ota.insert(pya.DCellInstArray(cm41.cell_index(), pya.DTrans(pya.DVector(gr(ox), gr(OY)))))
     # top plate (Rz's far end): a TopMetal1 tongue out of the cap's lower edge to a TopVia1 on a
     # Metal5 island, down to Metal4 and over to Rz's lower head (as the CMFB's caps)
@@ -1103,18 +1103,32 @@ for sg, zn in ((1, "za"), (-1, "zb")):
     o1 = "o1a" if sg > 0 else "o1b"
     riser(o1, xr, xr, [("b", Y_RZ + 5.5 + 0.28), ("t", "C1", o1, "hi")], x=xr)
 
-# inputs: Metal3 down the side edges from the top corners, onto B0's tracks; a vss Metal4 guard
-# between each and the caps' plates
-for net, x in (("inn", 0.5), ("inp", W_OTA - 0.5)):
+# inputs: Metal3 down the side edges from the top corners, onto B0's tracks; at the top a stack to
+# a TopMetal2 pin 2 um wide (the stage's summing-node lanes are TopMetal2 down its edges); a vss
+# guard on Metal3 and Metal4 between each input and the caps' plates, from B0's vss to the top
+IN_X, G_X = 1.3, 3.0                        # from the edges: the input line, the guard
+for net, x in (("inn", IN_X), ("inp", W_OTA - IN_X)):
     y, k = trk_y("B0", net, "hi", x)
-    ob("M3", x - 0.1, y - 0.145, x + 0.1, H_OTA)
+    yst = H_OTA - 1.35
+    ob("M3", x - 0.1, y - 0.145, x + 0.1, yst + 0.2)
     ob("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     on_track("B0", k, x)
-    clabel(ota, "M3", net, x, H_OTA - 0.3)
-    xg = 1.55 if x < XM else W_OTA - 1.55
+    ob("V3", x - 0.095, yst - 0.095, x + 0.095, yst + 0.095)
+    ob("M4", x - 0.21, yst - 0.21, x + 0.21, yst + 0.21)
+    ob("V4", x - 0.095, yst - 0.095, x + 0.095, yst + 0.095)
+    ob("M5", x - 0.42, yst - 0.42, x + 0.42, yst + 0.42)
+    ob("TV1", x - 0.21, yst - 0.21, x + 0.21, yst + 0.21)
+    ob("TM1", x - 0.95, yst - 0.95, x + 0.95, yst + 0.95)
+    ob("TV2", x - 0.45, yst - 0.45, x + 0.45, yst + 0.45)
+    ob("TM2", x - 1.0, yst - 1.0, x + 1.0, H_OTA)
+    clabel(ota, "TM2", net, x, H_OTA - 0.3)
+for xg in (G_X, W_OTA - G_X):
     ob("M4", xg - 0.45, 0.2, xg + 0.45, H_OTA)
+    ob("M5", xg - 0.45, 0.2, xg + 0.45, H_OTA)
+    for j in range(8):
+        yv = 0.6 + j * (H_OTA - 1.2) / 7
+        ob("V4", xg - 0.095, yv - 0.095, xg + 0.095, yv + 0.095)
     M4U.append((xg, 0.2, H_OTA, "vss"))
-for xg in (1.55, W_OTA - 1.55):             # the guards on Metal3 and Metal4, from B0's vss to the top
     y, k = trk_y("B0", "vss", "hi", xg)
     ob("V2", xg - 0.095, y - 0.095, xg + 0.095, y + 0.095)
     ob("M3", xg - 0.3, y - 0.145, xg + 0.3, H_OTA)
@@ -1129,7 +1143,7 @@ for xg in (1.55, W_OTA - 1.55):             # the guards on Metal3 and Metal4, f
 
 # a vss Metal3 cover over the input lines along the bottom, between the guards: no output, bias or
 # clock line sees them from above
-ob("M3", 1.25, CH_Y["B0"][0] - 0.3, W_OTA - 1.25, CH_Y["B0"][-1] + 0.25)
+ob("M3", G_X - 0.3, CH_Y["B0"][0] - 0.3, W_OTA - G_X + 0.3, CH_Y["B0"][-1] + 0.25)
 M3U.append((XM, 0.0, CH_Y["B0"][-1] + 0.3, "vss"))
 
 # risers, each over the bar it joins (a bar's x range) or where given
