@@ -1185,8 +1185,10 @@ pin("vbnc", bar("vbnc")[0][1] + 0.15, bar("vbnc")[0][2] - 0.15, bpt(bar("vbnc")[
 pin("cmfb", bar("cmfb")[0][1] + 0.15, bar("cmfb")[0][2] - 0.15, bpt(bar("cmfb")[0]))
 pin("vbp", XM - 12, XM - 6, ("t", "G23", "vbp", "lo"))
 pin("vbpc", XM + 6, XM + 12, ("t", "G23", "vbpc", "lo"))
-pin("vdd", XM - 20, XM - 14, ("t", "C1", "vdd", "hi"))
-pin("vss", XM + 14, XM + 20, ("t", "C2", "vss", "hi"))
+for lo, hi in ((XM - 20, XM - 14), (XM + 2, XM + 6)):       # the rails: two pins each
+    pin("vdd", lo, hi, ("t", "C1", "vdd", "hi"))
+for lo, hi in ((XM + 14, XM + 20), (XM - 6, XM - 2)):
+    pin("vss", lo, hi, ("t", "C2", "vss", "hi"))
 pin("vbn", XM + 20, XM + 26, ("t", "G4", "vbn", "lo"))
 
 # Metal2 tracks over the span of their connections
