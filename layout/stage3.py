@@ -1026,11 +1026,16 @@ def pin(net, lo, hi, p, x=None, label=True):
     if x is None:
         c = (lo + hi) / 2
         for d in sorted((0.05 * i for i in range(-int((c - lo) / 0.05), int((hi - c) / 0.05) + 1)), key=abs):
-            if free(M4U, gr(c + d), y - 0.3, H_OTA, net) and free(M3U, gr(c + d), y - 0.3, y + 0.3, net):
+            if free(M4U, gr(c + d), y - 0.3, H_OTA, net) and free(M3U, gr(c + d), y - 0.3, y + 0.3, net) \
+                    and free(M3U, gr(c + d), H_OTA - 0.6, H_OTA, net):
                 x = gr(c + d)
                 break
-    assert x is not None and free(M3U, x, y - 0.3, y + 0.3, net), net
+    assert x is not None and free(M3U, x, y - 0.3, y + 0.3, net) and free(M3U, x, H_OTA - 0.6, H_OTA, net), net
     M3U.append((x, y - 0.3, y + 0.3, net))
+    M3U.append((x, H_OTA - 0.6, H_OTA, net))
+    if y < H_OTA - 0.8:                     # the pin on Metal3 too, at the edge
+        ob("V3", x - 0.095, H_OTA - 0.355, x + 0.095, H_OTA - 0.165)
+    ob("M3", x - 0.14, H_OTA - 0.52, x + 0.14, H_OTA)
     M4U.append((x, y - 0.3, H_OTA, net))
     if p[0] == "t":
         ob("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
