@@ -59,9 +59,13 @@ vdif vdif 0 pwl(0 {a0} {tm0} {a0} {tm0+0.2n} {-a0} {tu1} {-a0} {tu1+0.2n} {a1}
 * before configuration 0 the sign alternates every cycle (sq), as it does inside every
 * configuration, so that each sample read follows one of the other sign (the OTA keeps a trace of
 * the previous sample: docs/blocks/stages.md)
+* The hand-over from sq to vdif is at tw + 50 ns, inside cycle A's p1, where sq is already +1 and
+* both give +a0: the source has no step there (a hand-over at tw - 50 ns, where sq starts to rise,
+* stepped the pins by 0.4 V each and stopped the transient at 2.95 us, "timestep too small" on
+* bin#branch, with the whole stage extracted)
 vsq sq 0 pulse(-1 1 150n 0.2n 0.2n 199.8n 400n)
-bip inp 0 v = 0.6 + (time < {tw-50n} ? {a0}*v(sq) : v(vdif))/2
-bin inn 0 v = 0.6 - (time < {tw-50n} ? {a0}*v(sq) : v(vdif))/2
+bip inp 0 v = 0.6 + (time < {tw+50n} ? {a0}*v(sq) : v(vdif))/2
+bin inn 0 v = 0.6 - (time < {tw+50n} ? {a0}*v(sq) : v(vdif))/2
 
 * unit enables, L = 0, 1, 8, 96, 0, 0: eb_0 in j = 1; et_0 in j = 2, 3; et_1..11 in j = 3
 veb0 eb_0 0 pwl(0 0 {tu1} 0 {tu1+0.2n} {vdd} {tu2} {vdd} {tu2+0.2n} 0)
