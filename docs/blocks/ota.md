@@ -64,15 +64,17 @@ Files: `cells/hacstep_bias.sp`, `cells/hacstep_ota.sp`, `cells/hacstep_cmfb.sp` 
   every warning comes before ngspice's "Starting dynamic gmin stepping", in the first, failed
   Newton attempt. The failed ss_cold run warned for every rppd, including the sinks' resistors at
   0.1 V. A single rppd at 0.6 V (build/ota4/rv.sp) does not warn. Harmless; the cells say so.
-- **Reset TG across o1a–o1b** (the lead's, kept at 10 µm). With Cc at 2.53 pF, the differential
+- **Reset TG across o1a–o1b** (kept at 10 µm). With Cc at 2.53 pF, the differential
   charge of Cc discharges through the TG (≈1.9 kΩ at ss_cold), 2 Rz (3 kΩ) and the stage's output
   short. Memory of the previous sample (the settle bench's memory row, limit 0.02 %): 0.0004 % at
   ff_hot and 0.0014 % at ss_cold. Stage 1's output short is 20 µm (was 2 µm): with s = 2, Cc is 2 × 5.1 pF, and
   τ ≈ 2.5 pF × 3.4 kΩ = 8.5 ns, about 11 τ in the phase.
-- **Stage 1 by hand** (`cells/hacstep_stage1.sp`): Cu1 = 550 fF (19.1 µm square), stage-1 kT/C
-  66.7 µV at tt and 70.8 µV at ff (was 79.4). 600 fF gave 63.6 and 67.5 µV, but the settling
-  error at ss_cold rose from 0.0246 % to 0.0412 %: the input's sampling τ, (2.5 kΩ + 0.42 kΩ)
-  × C, is in the 5 MS/s run and not in the stretched reference. Every unit is a separate
+- **Stage 1 by hand** (`cells/hacstep_stage1.sp`): Cu1 = 576 fF (19.55 µm square), stage-1 kT/C
+  65.0 µV at tt and 69.0 µV at ff (550 fF: 66.7 and 70.8; the first cut: 79.4). 600 fF gave 63.6
+  and 67.5 µV, but the settling error at ss_cold rose from 0.0246 % (550 fF) to 0.0412 %; 576 fF
+  reads 0.0317 %: the input's sampling τ, (2.5 kΩ + 0.42 kΩ) × C, is in the 5 MS/s run and not in
+  the stretched reference. 576 fF is the smallest step that brings the whole sum at ff under the
+  issue's 130 µV (550 fF: 130.4 µV at ff_hot in CI). Every unit is a separate
   instance. The three enable groups use `hacstep_grp` (ph = ps, othb = pab). The OTA is the shared cell at s = 2, on a continuation line (`+ s=2`), so
   the instance line still ends in `hacstep_ota` for pgadeck's parser. Switches are 1.5× the first
   cut's; the wire-load estimates stay in the cell (stage 1 is not drawn). Power at tt: see the
@@ -138,7 +140,7 @@ Under mismatch: swing_v reads 1.2 in one ss_hot sample (the row reads the nomina
 spreads −14.4 … +10.7 mV over the 40 samples (σ 3.3–3.8 mV).
 
 Whole PGA (the sign-off's benches, `--out build/ota4/...`). The OTA and bias are as in cells/ in
-every run. Stage 1 is marked by its Cu1 and its output cap; **550 fF / 1.5 pF is the one in cells/**.
+every run. Stage 1 is marked by its Cu1 and its output cap; **576 fF / 1.5 pF is the one in cells/** (from 08:15 UTC; 550 fF / 1.5 pF before).
 
 | run | command (corner) | stage 1 | time (UTC) | result |
 |---|---|---|---|---|
@@ -157,6 +159,11 @@ every run. Stage 1 is marked by its Cu1 and its output cap; **550 fF / 1.5 pF is
 | settle | `... settle --corner ss_cold` | 600 fF / 1.5 pF | 04:46–04:52 | error 0.0412 %, memory 0.0016 %, hold 1.09 ns |
 | settle | `... settle --corner ff_hot` | 550 fF / 1.0 pF | 04:25–04:32 | error 0.0048 %, memory 0.0004 %, hold 1.03 ns |
 | settle | `... settle --corner ss_hot` (older benches) | 550 fF / 1.0 pF | 04:21–04:26 | error 0.0247 %, hold 1.08 ns |
+| noise | `... noise --corner ff_hot` (--out build/n/ff_hot) | **576 fF / 1.5 pF** | 07:51–07:55 | **129.18 µV**: ktc1 69.0, ota1 64.4, ktc2 49.9, ota2 58.2, ktc3 31.3, ota3 30.5 |
+| noise | `... noise --corner tt` | **576 fF / 1.5 pF** | 07:56–08:01 | **123.8 µV**: ktc1 65.0, ota1 61.0, ktc2 47.1, ota2 58.4, ktc3 29.7, ota3 29.4 |
+| settle | `... settle --corner ss_cold` | **576 fF / 1.5 pF** | 07:51–07:57 | error **0.0317 %**, memory 0.0017 %, hold 1.09 ns |
+| loops | `... loops --corner ff_cold` | **576 fF / 1.5 pF** | 07:56–08:13 | ota_pm 78.7 … 85.6° (stage 1 code 0 / 511: 81.4 / 80.2°; stage 2 code 511: 78.7°), cmfb_pm 71.4 … 77.4°, all twelve read |
+| power | `... power --corner tt` | **576 fF / 1.5 pF** | 07:56–07:59 | 2.824 mW |
 | power | `... power --corner tt` | 600 fF / 1.5 pF | 04:52–04:56 | 2.824 mW (first cut 1.785; 550 fF without the cap 2.822) |
 
 Noise shares at tt, final cells (the noise bench's print, build/ota4/sig_noise_tt_v3; % of each stage's
@@ -193,8 +200,8 @@ the loops bench's 1 GΩ DC law). Deck `cmac.sp`, Tian's probes as in `benches/lo
   high Rout1 makes it that strong.
 - **The CMFB path is 180 times stronger**, so the whole loop is negative. The kick test below confirms it.
 - **Why the cmfb-pin break reads about −170**: the positive loop (gain > 1) stays closed inside the
-  forward gain, which flips its sign. T_pin ≈ T_cmfb/(T_pos − 1) ≈ 2·10⁴/110. This is the reading the
-  lead saw, and the "+54…+88° start" of round 2.
+  forward gain, which flips its sign. T_pin ≈ T_cmfb/(T_pos − 1) ≈ 2·10⁴/110. This is the reading
+  first seen, and the "+54…+88° start" of round 2.
 - **Why the output-break phase rises from ≈ 0°** instead of falling to −90°: the OTA's output pin couples
   into the vbp line through the Cgd of the 90 µm PMOS loads, and vbp reaches the tail. This path is a local
   loop on the OTA's side of the break, so T has right-half-plane poles. With every bias line an ideal copy
@@ -218,14 +225,14 @@ the loops bench's 1 GΩ DC law). Deck `cmac.sp`, Tian's probes as in `benches/lo
 
 
 ## Finds in files this block does not own
-- **Stage 2's Cf-to-output TG** (cells/hacstep_stage2.sp, the stages helper's) carries 8.4 % of stage
+- **Stage 2's Cf-to-output TG** (cells/hacstep_stage2.sp) carries 8.4 % of stage
   2's output noise at tt 85 C. Stage 3's input TGs carry 5.4 %. In stage 1, widening that TG from
   36 to 64 µm halved its share. A differential cmim across stage 2's outputs would also cut the
   second stage's and Rz's 28.5 %, as it did in stage 1; its cost is margin (stage 2 is the worst
   loop, 81.0° at ff_cold now). These are the means left to bring the stage-2 OTA term from 59 µV
   to 50 µV.
 - **pgadeck.dc_paths**: the 1 GΩ on the summing nodes, which lifted them by the pair's gate
-  leakage, is already replaced by 1 MH inductors in the benches helper's copy. The same cause
+  leakage, is already replaced by 1 MH inductors in the benches' copy. The same cause
   failed benches/ota.sp (above).
 - **Stage 1's OTA instance** carries `s=2` on a continuation line. `pgadeck.ota_nodes` and
   `loops.probes` read the line that ends in `hacstep_ota` and keep the continuation, so both work
