@@ -58,15 +58,17 @@ mc: rtl
 	$(SIGNOFF) sim $(CONFIG) typ --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) --at region=$(REGIONS) -j $(J) --out build/mc; \
 	  status=$$?; python3 scripts/ramp.py build/mc && exit $$status
 
-# The drawn core (layout/$(CORE).py, on the kit's PCells): draw it (the array alone, $(CORE).gds, and
-# the whole drawn stage, $(CORE)_core.gds), the kit's KLayout DRC of each on one thread (--mp only
-# splits the deck; --density_thr sets the threads), then LVS and C-only extraction of the listed
-# leaf through signoff (signoff/$(CORE).toml) and the picture docs/layout_$(CORE).png. GDS, DRC and
-# extraction stay in build/.
+# The drawn core (layout/$(CORE).py, on the kit's PCells): draw it (the array alone, $(CORE).gds, which
+# signoff/hacstep.toml lists; the whole stage with its OTA, $(CORE)_core.gds, which signoff/$(CORE).toml
+# lists; the OTA alone, ota.gds, for its own checks), the kit's KLayout DRC of the first two on one
+# thread (--mp only splits the deck; --density_thr sets the threads), then LVS and C-only extraction
+# of the whole stage through signoff (signoff/$(CORE).toml) and the picture docs/layout_$(CORE).png.
+# GDS, DRC and extraction stay in build/.
 CORE ?= stage3
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE3_GDS=build/layout/$(CORE).gds \
-	    STAGE3_CORE_GDS=build/layout/$(CORE)_core.gds STAGE3_PNG=docs/layout_$(CORE).png klayout -zz -r layout/$(CORE).py
+	    STAGE3_CORE_GDS=build/layout/$(CORE)_core.gds STAGE3_OTA_GDS=build/layout/ota.gds \
+	    STAGE3_PNG=docs/layout_$(CORE).png klayout -zz -r layout/$(CORE).py
 	rm -rf build/layout/drc_$(CORE) build/layout/drc_$(CORE)_core
 	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/$(CORE).gds \
 	    --topcell=hacstep_array3 --run_dir=build/layout/drc_$(CORE) --mp=1 --density_thr=1 --no_density
@@ -75,11 +77,12 @@ layout:
 	$(SIGNOFF) extract signoff/$(CORE).toml
 
 # The drawn stage-3 GDS files alone (no DRC, no picture): what the sign-off's drawn checks and the
-# benches' extraction read.
+# benches' extraction read (stage3.gds: signoff/hacstep.toml's array; stage3_core.gds: signoff/stage3.toml's
+# whole stage).
 build/layout/stage3.gds build/layout/stage3_core.gds: layout/stage3.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout STAGE3_GDS=build/layout/stage3.gds \
-	    STAGE3_CORE_GDS=build/layout/stage3_core.gds klayout -zz -r layout/stage3.py
+	    STAGE3_CORE_GDS=build/layout/stage3_core.gds STAGE3_OTA_GDS=build/layout/ota.gds klayout -zz -r layout/stage3.py
 
 # Not built yet: each stands in signoff/pending.
 model datasheet:

@@ -3,7 +3,8 @@
 # Writes $STAGE3_GDS (default build/layout/stage3.gds), top cell hacstep_array3: the capacitor array
 # (cells/hacstep_array3.sp) alone; and $STAGE3_CORE_GDS (default build/layout/stage3_core.gds), top
 # cell hacstep_stage3: the array with the stage's switches, drivers and phase buffers (second part
-# of this script, below the array's).
+# of this script, below the array's) and its OTA (third part, hacstep_ota, also written alone to
+# $STAGE3_OTA_GDS, default build/layout/ota.gds, for its own checks).
 #
 # Floorplan (um; columns c = 0..26 at 3.4, rows r = 0..31 at 3.5, plus 1.5 wherever a p row meets
 # an n row):
@@ -630,7 +631,7 @@ nsw = {s: nsw_cell("hacstep_nsw3" + s, "s" + s) for s in "pn"}
 
 # ---- hacstep_stage3 (second cut, compacted): the array; below it three rows of switch cells under a
 # channel of Metal5 lines; at the bottom a channel of Metal4 tracks for the OTA, and under that a
-# strip left empty for the OTA cell (the stage's full width, RES_H tall).
+# strip for the OTA cell (the stage's full width; the third part below draws the OTA and fills it).
 #   row A: 8 unit groups (b0 b1 b2 t0..t4), row B: 7 (t5..t11); both abut into common lines (vss ph
 #          othb ip in vcm vdd: ph = ps, othb = pab, ip/in = inp/inn) and join at their left end.
 #   row C: the 5 trim bits' groups (ph = pabuf, othb = psb, ip/in = outp/outn), then the fixed part
@@ -651,7 +652,7 @@ stg.insert(pya.DCellInstArray(top.cell_index(), pya.DTrans()))
 ROWS = [["b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4"], ["t5", "t6", "t7", "t8", "t9", "t10", "t11"],
         ["r0", "r1", "r2", "r3", "r4"]]
 GW = {"b0": "03", "b1": "04", "b2": "075", "r0": "03", "r1": "03", "r2": "03", "r3": "03", "r4": "05"}
-WSTAGE, RES_H = 165.0, 57.0                  # the stage's width (the OTA's at most); the OTA's strip
+WSTAGE = 165.0                               # the stage's width, and the OTA's
 gw, gh = grp["15"].W, grp["15"].H
 LEFT = ["vss", "inp", "vcm", "inn", "vdd", "ps", "pab"]    # joins at the rows' left end (Metal3; vcm between inp and inn)
 XC = (x0 + x1) / 2                           # the array's centre: the stage is centred on it
@@ -978,44 +979,6 @@ for n, x in capx.items():
     m4v(x, yt, reach[n])
 for n in ("vbcm", "cmfb"):
     clabel(stg, "M2", n, xM + cmf.span[n][0], yC + cmf.ty[n])
-opt = pya.SaveLayoutOptions()
-opt.select_cell(stg.cell_index())
-ly.write(CORE, opt)
-bb = stg.dbbox()
-print("hacstep_stage3: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(), bb.width() * bb.height(), CORE))
-# where the OTA goes (for its cell and for whoever places it): the strip, the summing-node pads,
-# the channel's tracks, the stage's ports
-print("reserved strip (no shape): (%.3f, %.3f) to (%.3f, %.3f); with it %.1f x %.1f um = %.0f um2"
-      % (XL, YS - RES_H, XR, YS, WSTAGE, bb.top - YS + RES_H, WSTAGE * (bb.top - YS + RES_H)))
-for s_, edge, sg in (("p", XL, 1), ("n", XR, -1)):
-    print("s%s pad: TopMetal2 (%.3f, %.3f) to (%.3f, %.3f); its lane TopMetal2 x %.3f..%.3f, vss shield Metal5 x %.3f..%.3f"
-          % (s_, min(edge + sg * 0.2, edge + sg * 2.7), YS, max(edge + sg * 0.2, edge + sg * 2.7), YS + 2.5,
-             min(edge + sg * 0.3, edge + sg * 2.3), max(edge + sg * 0.3, edge + sg * 2.3), min(edge, edge + sg * SH), max(edge, edge + sg * SH)))
-for n, (y, w, lay) in sorted(ota_y.items(), key=lambda t: -t[1][0]):
-    print("track %-6s y %.3f  %s  width %.2f  x %.3f..%.3f" % (n, y, lay, w, xo1, xo2))
-ports = {}
-for lay in ("M2", "M4", "TM2"):
-    for sh in stg.shapes(L[lay + "t"]).each():
-        t = sh.dtext
-        if abs(t.x - XL) < 0.5 or abs(t.x - XR) < 0.5:
-            ports.setdefault(t.string, []).append("%s (%.2f, %.2f) %s" % ("left" if abs(t.x - XL) < 0.5 else "right", t.x, t.y, lay))
-for n in sorted(ports):
-    print("port %-6s %s" % (n, "; ".join(ports[n])))
-
-# a small picture of the whole stage for docs/ (make layout): $STAGE3_PNG, in the kit's layer colours
-PNG = os.environ.get("STAGE3_PNG")
-if PNG:
-    lv = pya.LayoutView()
-    lv.load_layout(CORE, True)
-    lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        lv.load_layer_props(lyp)
-    lv.max_hier()
-    lv.zoom_fit()
-    lv.save_image(PNG, 600, 840)
-    print("picture -> " + PNG)
-
-
 # =============================================================================================
 # The OTA, hacstep_ota (cells/hacstep_ota.sp at s = 1), one cell on the kit's nmos/pmos/rppd/cmim/
 # ptap1/ntap1, written alone to $STAGE3_OTA_GDS (default build/layout/ota.gds) for its own checks.
@@ -1149,9 +1112,9 @@ X_RS1 = X_RZ + 1.0 + 2.0                  # inner strip (side a: Rsb, side b: Rs
 X_RS2 = X_RS1 + RS_W + 1.0                # outer strip (Rsa on both sides: A B | B A)
 X_RX = X_RS2 + RS_W + 1.0                 # Rb (side a) / Rfx (side b)
 XH0 = X_RX + 1.0 + 4.6                    # half width: the rail (input line, guard; the cap 2.6 from the guard)
-# the cell may be drawn wider (OTA_WIDTH, e.g. the stage's width), so that its input pins lie under
-# the summing nodes' lines down the stage's edges; the rails take the difference
-OTA_WIDTH = float(os.environ.get("STAGE3_OTA_WIDTH", "165"))   # the stage's width
+# the cell is drawn as wide as the stage (its strip), so that its input pins lie under the summing
+# nodes' lanes down the stage's edges; the rails take the difference
+OTA_WIDTH = WSTAGE
 XH = max(XH0, OTA_WIDTH / 2)
 W_OTA = 2 * XH
 XM = XH                                   # the axis
@@ -1515,3 +1478,58 @@ ly.write(OTA_GDS, ow)
 bo = ota.dbbox()
 print("hacstep_ota: %.1f x %.1f um = %.0f um2 -> %s" % (bo.width(), bo.height(), bo.width() * bo.height(), OTA_GDS))
 print("OTA rows' T edges %s, channels %s, H %.2f, W %.2f" % (ROW_Y, {k: (v[0], v[-1]) for k, v in CH_Y.items()}, H_OTA, W_OTA))
+
+# ---- the OTA in the stage: in the strip under the OTA's channel, its top edge on the strip's upper
+# edge YS and its sides on the stage's, so that its TopMetal2 input pins continue the summing-node
+# lanes (inn = sp on the left, inp = sn on the right); each other pin rises from the OTA's top edge
+# on Metal3 across the channel's lower lines to its own (Via3 onto a Metal4 line, Via2 onto cmfb's
+# Metal2); rs = psbuf, rsb = psb
+assert abs(W_OTA - (XR - XL)) < 0.01, (W_OTA, XR - XL)
+XO, YO = XL, gr(YS - H_OTA)
+stg.insert(pya.DCellInstArray(ota.cell_index(), pya.DTrans(pya.DVector(XO, YO))))
+TO_STAGE = {"rs": "psbuf", "rsb": "psb"}
+for sh in ota.shapes(L["M4t"]).each():
+    t = sh.dtext
+    n = TO_STAGE.get(t.string, t.string)
+    x = XO + t.x
+    yt, w, lay = ota_y[n]
+    cbox(stg, "M3", x - 0.1, YS - 0.3, x + 0.1, yt + 0.145)
+    cbox(stg, "V3" if lay == "M4" else "V2", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+
+opt = pya.SaveLayoutOptions()
+opt.select_cell(stg.cell_index())
+ly.write(CORE, opt)
+bb = stg.dbbox()
+print("hacstep_stage3: %.1f x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(), bb.width() * bb.height(), CORE))
+# where the OTA went: its cell's corners, the summing-node pads, the channel's tracks, the stage's ports
+print("hacstep_ota placed: (%.3f, %.3f) to (%.3f, %.3f), %.1f x %.1f um, under the strip's upper edge y %.3f"
+      % (XO, YO, XO + W_OTA, YO + H_OTA, W_OTA, H_OTA, YS))
+for s_, edge, sg in (("p", XL, 1), ("n", XR, -1)):
+    print("s%s pad: TopMetal2 (%.3f, %.3f) to (%.3f, %.3f); its lane TopMetal2 x %.3f..%.3f, vss shield Metal5 x %.3f..%.3f"
+          % (s_, min(edge + sg * 0.2, edge + sg * 2.7), YS, max(edge + sg * 0.2, edge + sg * 2.7), YS + 2.5,
+             min(edge + sg * 0.3, edge + sg * 2.3), max(edge + sg * 0.3, edge + sg * 2.3), min(edge, edge + sg * SH), max(edge, edge + sg * SH)))
+for n, (y, w, lay) in sorted(ota_y.items(), key=lambda t: -t[1][0]):
+    print("track %-6s y %.3f  %s  width %.2f  x %.3f..%.3f" % (n, y, lay, w, xo1, xo2))
+ports = {}
+for lay in ("M2", "M4", "TM2"):
+    for sh in stg.shapes(L[lay + "t"]).each():
+        t = sh.dtext
+        if abs(t.x - XL) < 0.5 or abs(t.x - XR) < 0.5:
+            ports.setdefault(t.string, []).append("%s (%.2f, %.2f) %s" % ("left" if abs(t.x - XL) < 0.5 else "right", t.x, t.y, lay))
+for n in sorted(ports):
+    print("port %-6s %s" % (n, "; ".join(ports[n])))
+
+# a small picture of the whole stage for docs/ (make layout): $STAGE3_PNG, in the kit's layer colours
+PNG = os.environ.get("STAGE3_PNG")
+if PNG:
+    lv = pya.LayoutView()
+    lv.load_layout(CORE, True)
+    lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+    if os.path.exists(lyp):
+        lv.load_layer_props(lyp)
+    lv.max_hier()
+    lv.zoom_fit()
+    lv.save_image(PNG, 600, 840)
+    print("picture -> " + PNG)
+
+
