@@ -1164,6 +1164,7 @@ def on_track(ch, k, x):
 
 # ---- the rows
 BARS = []                                  # (net, x1, x2, y of the bar's centre, row, outer edge)
+FING = []                                  # every finger: (row, gate net, left strip, right strip, x)
 PX, NT = [], []                            # PMOS islands' (x1, x2, y1, y2) and ntaps' x, per row
 def strip_to(ch, owner, net, x, y_from):
     y, k = trk_y(ch, net, owner, x)
@@ -1195,6 +1196,7 @@ def place(i, x, r):
     yg = y0 - 0.4 if up else y0 + wf + 0.4
     for k, g in enumerate(gates):
         gx = x + 0.34 + l / 2 + k * pitch
+        FING.append((r, g, strips[k], strips[k + 1], gx))
         if up:
             ob("GP", gx - hw, y0 - 0.55, gx + hw, y0 - 0.18)
         else:
@@ -1471,6 +1473,16 @@ for r in (0, 1):
             ob("PSD", run[0][0] - 0.18, min(q[2] for q in run) - 0.3, run[-1][1] + 0.18, max(q[3] for q in run) + 0.3)
             run = []
 
+# matching: each interdigitated pair's centroids (x, um from the axis)
+def cx(sel):
+    xs = [f[4] - XM for f in FING if sel(f)]
+    return sum(xs) / len(xs), len(xs)
+cen = {"input pair (inp, inn)": [cx(lambda f: f[0] == 0 and f[1] == n) for n in ("inp", "inn")],
+       "fold sinks (sa, sb)": [cx(lambda f: f[0] == 3 and n in f[2:4]) for n in ("sa", "sb")],
+       "upper sources, vctl diode (ta, tb, vctl)": [cx(lambda f: f[0] == 1 and f[1] == "vctl" and n in f[2:4]) for n in ("ta", "tb", "vctl")]}
+rsx = {n: sum(x + w / 2 - XM for x, y, w, l, nb, nt in RES if nt == n) / 2 for n in ("sa", "sb")}
+print("OTA centroids: " + "; ".join("%s %s" % (k, " / ".join("%+.3f (%d fingers)" % c for c in v)) for k, v in cen.items())
+      + "; sink resistors' strips (sa, sb) %+.3f / %+.3f" % (rsx["sa"], rsx["sb"]))
 ow = pya.SaveLayoutOptions()
 ow.select_cell(ota.cell_index())
 os.makedirs(os.path.dirname(OTA_GDS) or ".", exist_ok=True)
