@@ -10,7 +10,7 @@
 * gi = 0 and gv = 1 whatever its enable; the trim enables change 20 ns into cycle A, inside p1,
 * where a trim bit's driver holds gi = 0 and gv = 1 whatever its enable.
 * Enables are plain sources (this block bench does not use the RTL decoder). Under signoff
-* (signoff/stage3.toml) the array hacstep_array3 is its extracted layout.
+* (signoff/stage3.toml) the whole stage hacstep_stage3 is its flat C extraction (OTA included).
 * Figures: g_l0_err_pct, g_l1_err_pct, g_l8_err_pct, g_l96_err_pct = 100 (G/G_ideal - 1) at
 * L = 0, 1, 8, 96 with trim 16, G_ideal = 1 + L/95; trim_lsb_pct = mean change of Cf3 per trim
 * LSB relative to Cf3 at t = 16, from G at L = 0 and t = 0, 16, 31 (ideal 0.125 %).
@@ -104,8 +104,11 @@ cadcn outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.cmfb)
 tran 5n 5.4u
+* the node that the .ic above names must exist (in the schematic and in the flat extraction alike,
+* where the top cell labels cmfb): without it this line stops the run with an error
+let cmfb_t0 = v(xdut.cmfb)[0]
 let lvs = vector(6)
 let lvs[1] = 1
 let lvs[2] = 8

@@ -1,22 +1,23 @@
-# Stage 3 drawn: the unit array, the switches, drivers, phase buffers and CMFB (third cut: compacted)
+# Stage 3 drawn: the unit array, the switches, drivers, phase buffers, CMFB and OTA (fourth cut: the OTA drawn)
 
-Issue 6, part B. One KLayout script on the kit's PCells (cmim, nmos, pmos, ptap1, ntap1),
-`layout/stage3.py`, draws two things:
+Issue 6, part B. One KLayout script on the kit's PCells (cmim, nmos, pmos, rppd, ptap1, ntap1),
+`layout/stage3.py`, draws three things:
 - `hacstep_array3` (`cells/hacstep_array3.sp`), stage 3's whole capacitor array, alone in
   `build/layout/stage3.gds`: the drawn leaf that signoff/hacstep.toml lists (unchanged by the second
   cut: XOR against the first cut's GDS is empty);
-- `hacstep_stage3` in `build/layout/stage3_core.gds`: the array as one instance, with below it the 20
-  `hacstep_grp` (a cell per size), the fixed switches, the three phase buffers, the output short and
-  the CMFB's switches, beside it the two summing-node switches and the CMFB's caps, and at the
-  bottom a channel for the OTA over an empty strip where the OTA goes (165 x 57 um). The OTA is not
-  drawn yet.
+- `hacstep_ota` (`cells/hacstep_ota.sp` at s = 1), alone in `build/layout/ota.gds` for its own checks;
+- `hacstep_stage3` in `build/layout/stage3_core.gds`, the drawn cell that signoff/stage3.toml lists:
+  the array as one instance, with below it the 20 `hacstep_grp` (a cell per size), the fixed
+  switches, the three phase buffers, the output short and the CMFB's switches, beside it the two
+  summing-node switches and the CMFB's caps, at the bottom a channel for the OTA and under it the
+  OTA, as wide as the stage.
 
-    make layout CORE=stage3     # draw both, kit DRC of each (one thread), the array's LVS and C-only extraction, picture
+    make layout CORE=stage3     # draw all three, kit DRC of the array and of the whole stage (one thread), the whole stage's LVS and C-only extraction, picture
 
-The target writes both GDS, runs the kit's `run_drc.py --mp=1 --density_thr=1 --no_density` into
+The target writes the GDS, runs the kit's `run_drc.py --mp=1 --density_thr=1 --no_density` into
 `build/layout/drc_stage3/` (top hacstep_array3) and `build/layout/drc_stage3_core/` (top
-hacstep_stage3), then `signoff extract signoff/stage3.toml` (the array) into
-`build/extracted/hacstep_array3.spice`, and the picture `docs/layout_stage3.png` (the whole drawn
+hacstep_stage3), then `signoff extract signoff/stage3.toml` (the whole stage, flat) into
+`build/extracted/hacstep_stage3.spice`, and the picture `docs/layout_stage3.png` (the whole drawn
 stage). `--density_thr=1` is what makes the kit's deck run on one thread: `--mp` only splits the
 deck, and without it the main and maximal decks use every core ("Klayout will use 8 thread(s)" in
 their logs).
@@ -87,8 +88,9 @@ cells/hacstep_switch.sp, cells/hacstep_cmfb.sp, no value changed), drawn in 165.
             | row B: t5..t11 (7 groups)                >  bottom-plate net and a unit enable    |
             | row C: r0..r4 | J1 | hacstep_fix3 | hacstep_cmfb3s                                |
     y -47.4 | the OTA's channel: 11 tracks                                                      |
-    y -56.4 |== reserved strip, 165 x 57 um, no shape ========================================|
-    y-113.4   (the sp lane and pad down the left edge, sn down the right, over a vss shield)
+    y -56.4 |== hacstep_ota, 165 x 46.9 um (fourth cut; the strip was reserved 57 um tall) =====|
+    y-103.4   (the sp lane and pad down the left edge, sn down the right, over a vss shield, on
+              into the OTA's inn / inp TopMetal2 pins)
 
 - **One cell style, stacked** (`switch_cell(..., stack=True)`): a row of NMOS below, a row of PMOS
   above, one channel of Metal2 tracks (0.42 um pitch) between them, as before; but each row has
@@ -150,6 +152,64 @@ cells/hacstep_switch.sp, cells/hacstep_cmfb.sp, no value changed), drawn in 165.
   at the right edge ps pa pse vbcm and pae (Metal2; pae reaches nothing inside, as in the
   schematic); vbp vbpc vbnc vbn on their channel tracks; sp / sn on their pads. Nothing crosses
   the reserved strip. Coordinates: `make layout` prints them (and the strip's corners).
+
+## The OTA (layout/stage3.py, third part; 2026-12-23 07:45-08:40 UTC)
+`hacstep_ota` as committed (cells/hacstep_ota.sp, s = 1, unchanged: no value or form changed for the
+layout), 33 devices, one cell drawn at the stage's width (165.0 x 46.9 um; its devices and wiring
+span 150.8 um, the side rails take the rest so that its input pins lie under the summing-node
+lanes). Side b (inn, o1b, outn) on the left, side a on the right, mirror-symmetric about the cell's
+axis but for the centre devices.
+
+    x (um) 0   3    11.7                           53.9 55.0                 110.0 111.1             153.3  165
+    y 46.9 |inn |    [ Ccb 41 um square, plate outn ]     [pins: outn .. outp]      [ Cca, plate outp ]    inp|
+           |    |    under it: Rfx Rsa Rsb | Rzb |       row 4 fold sinks, G4 vbn   under it the mirror     |
+           |    |    side column: Mtb (row 1),           C2 (15 tracks)             image: Rsb Rsa Rb,      |
+           |    |    Mp2b (row 2), M2b (row 3)           row 3, G23 (vbp vbpc)      Rza, Mta Mp2a M2a       |
+           |    |                                        row 2, C1 (11 tracks)                              |
+           |    |                                        row 1 input pair                                   |
+    y 0    |====|=== B0: inn, vss, inp along the bottom under a vss Metal3 cover ===========================|
+    (inputs at 1.3 um from the edges, the vss guard at 3 um; the middle, 55.0-110.0, holds rows 1-4:
+     row 1 the input pair; row 2 Mrb | Mblb Mpcb | Mpx-Mpd | Mpca Mbla; row 3 Mcb Mbb | Mctc Mctl
+     Mfx | Mba Mca | Mra; row 4 the sinks)
+
+- **Rows.** Four device rows, one finger a PCell instance (nmos / pmos at ng = 1, the schematic's
+  finger width and length), neighbours overlapping on their shared source/drain strip so that a row
+  of fingers is one diffusion as in a multi-finger device, and two devices can be interdigitated.
+  Row 1: the input pair (PMOS); row 2: the PMOS cascodes, upper sources with the vctl diode, booster
+  loads, the reset PMOS; row 3: the NMOS cascodes, boosters, CM control (Mctc Mctl Mfx), the reset
+  NMOS; row 4: the fold sinks. The side columns (under the caps) hold per side the tail half (row 1),
+  the second-stage load Mp2 (row 2) and the second-stage NMOS M2 (row 3). One NWell over rows 1-2,
+  ntap1 and ptap1 at the row ends (LU.a clean).
+- **Channels.** Between rows, Metal2 tracks one a net (0.42 um pitch): source/drain strips rise or
+  drop on Metal1 to their net's track; each run of gates of one net is one Metal1 bar over its poly
+  pads and drops to a track on the gate side. In a channel the lower row's tracks lie below the
+  upper row's, so that no two Metal1 strips meet. Nets go from channel to channel on Metal3 risers
+  over the devices; the pins rise on Metal4 to the top edge.
+- **Matching.** Input pair: one diffusion of 34 fingers (8 um, L 0.3), drains between tail strips,
+  fully interdigitated B A B A ... A (each device one end finger, so no dummies: both row ends see
+  the same), centroids 0.04 um apart. Fold sinks (17 + 17 fingers, L 1): no net shared, so islands
+  A2 B5 A8 B10 A7 B2 (each device one end island), centroids 0.03 um apart. Their degeneration
+  resistors (rppd 17 x 37 um) as two parallel 8.5 um strips each, A B | B A across the axis under
+  the two caps (centroids on the axis; the LVS merges the strips, w add). Upper sources and the vctl
+  diode on one vdd diffusion in two-finger units A B B D A A B: all three centroids on the diode's.
+  Cascodes (NMOS, PMOS), boosters, booster loads, Mp2, M2, Rz and Cc: mirror pairs about the axis.
+  `make layout` prints the centroids.
+- **Inputs and outputs.** inn and inp come in as TopMetal2 pins at the top corners (2 um wide, under
+  the stage's sp / sn lanes), drop through a stack to Metal3 down the side edges behind a vss guard
+  (Metal3, Metal4 and Metal5, 1.7 um in) and run along the bottom on Metal2 (vss between them, a vss
+  Metal3 cover over them) to the pair's gate bars: every output, bias and clock line is above the
+  pair, under the caps or beside them. Each output is its own cap's bottom plate (Metal5) and leaves
+  on Metal4 under it; Rz's far end (za / zb) reaches the top plate through a TopMetal1 tongue out of
+  the cap's lower edge.
+- **Balance.** The reset TG's PMOS sits at the middle's left end and its NMOS at the right end, so
+  that o1a's and o1b's lines are alike (o1a next to ta and vctl, o1b next to vctl and tb).
+- **Pins** on the top edge (labels on Metal4, each also on Metal3 at the edge; inn / inp on
+  TopMetal2): inn (1.3 um from the left end), outn, rsb, vdd, vbp, vbnc, vss, cmfb, vdd, vbpc, vss,
+  vbn, rs, outp, inp (1.3 um from the right end).
+- **In the stage**: the cell's top edge on the strip's upper edge (y -56.43) and its sides on the
+  stage's; its TopMetal2 inputs continue the sp / sn lanes; every other pin rises on Metal3 across
+  the channel's lower lines to its own (Via3 onto a Metal4 line, Via2 onto cmfb's Metal2), with
+  rs = psbuf and rsb = psb.
 
 ## Figures
 | what | figure | command, time (UTC, 2026-12-23) |
