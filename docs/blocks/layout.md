@@ -196,7 +196,7 @@ axis but for the centre devices.
   `make layout` prints the centroids.
 - **Inputs and outputs.** inn and inp come in as TopMetal2 pins at the top corners (2 um wide, under
   the stage's sp / sn lanes), drop through a stack to Metal3 down the side edges behind a vss guard
-  (Metal3, Metal4 and Metal5, 1.7 um in) and run along the bottom on Metal2 (vss between them, a vss
+  (Metal3, Metal4 and Metal5, 1.7 um further in) and run along the bottom on Metal2 (vss between them, a vss
   Metal3 cover over them) to the pair's gate bars: every output, bias and clock line is above the
   pair, under the caps or beside them. Each output is its own cap's bottom plate (Metal5) and leaves
   on Metal4 under it; Rz's far end (za / zb) reaches the top plate through a TopMetal1 tongue out of
@@ -212,6 +212,27 @@ axis but for the centre devices.
   rs = psbuf and rsb = psb.
 
 ## Figures
+Fourth cut (the OTA drawn; branch ota-layout):
+
+| what | figure | command, time (UTC, 2026-12-23) |
+|---|---|---|
+| whole stage with its OTA | 165.0 x 229.5 um = 37,861 um2 bounding box (budget 40,000; the third cut's strip was 57 um, the OTA takes 46.9) | `make layout CORE=stage3`, 08:33-08:34 (44 s with both DRC runs and the whole stage's LVS); again on the final script 08:52-08:53, the same |
+| OTA | 165.0 x 46.9 um as drawn (bounding box 164.4 x 46.9 = 7,705 um2); devices and wiring 150.8 x 46.9 um = 7,073 um2 | same (printed); the 150.8 um from the same script without the stage's width, 08:12 |
+| DRC | both GDS clean (array; whole stage with the OTA); the OTA alone clean | same; `python3 $PDK_ROOT/.../run_drc.py --path=build/ota/ota.gds --topcell=hacstep_ota --run_dir=build/ota/drc --mp=1 --density_thr=1 --no_density`, 08:39 (14 s) |
+| LVS, whole stage | matched uniquely, 583 devices and 247 nets each side (cells/hacstep_stage3.sp with xota) | `signoff extract signoff/stage3.toml --to build/stage3x`, 08:34 (3 s) |
+| LVS, OTA alone | matched uniquely, 46 devices after merging (33 in cells/hacstep_ota.sp; the parameterised schematic, w={170u*s} and so on, read as it is) | `signoff extract build/ota/ota.toml --out build/ota/lvs --to build/ota/extracted`, 08:39 |
+| centroids | input pair 0.04 um apart, fold sinks 0.03 um, upper sources and vctl diode 0, sink resistors 0 | printed by `make layout` |
+| inputs to outputs (whole stage) | sp-outp 0.005 fF (adds to Cf3), sp-outn 0.005, sn-outn 0.02 (adds to Cf3), sn-outp 0.23 fF; the OTA alone: inn-outp, inp-outn 0, inn-outn 0, inp-outp 0.19 | `python3 build/ota/caps.py build/stage3x/hacstep_stage3.spice sp sn outp outn ...`, 08:35; same on build/ota/extracted/hacstep_ota.spice, 08:39 |
+| sp, sn wiring | 192.9 / 188.2 fF (third cut without the OTA 151.2 / 147.1): the OTA's input lines 41.8 / 41.1 fF of it (32.0 / 29.6 to vss, 1.5 inn-inp, 2.0 / 2.1 to fb / fa, 1.9 / 2.1 to tail); sp-sn 17.9 fF | same |
+| o1a, o1b (first-stage outputs) | 44.8 / 45.6 fF (to ta 12.6 / tb 8.2, fa 6.3 / fb 9.9, outp 4.4 / outn 5.1, o1a-o1b 3.8) | same |
+| fa, fb (fold nodes) | 74.2 / 71.8 fF (fa-fb 14.3) | same |
+| outp, outn wiring | 179.2 / 186.0 fF in the stage (the OTA's own part 46.8 / 46.4 fF; the rest is the channel and the switch part: outp-vdd 31.8, outn-vss 47.6 as their channel neighbours) | same |
+| stage-3 bench, whole stage extracted (OTA included), tt | g_l0 -0.101 %, g_l1 -0.093 %, g_l8 -0.058 %, g_l96 -0.109 %, trim LSB 0.1304 %; output CM 0.605 V in every configuration (third cut, schematic OTA: -0.123, -0.116, -0.081, -0.131 %, 0.1304 %) | `signoff sim signoff/stage3.toml stage3 --corner tt -j 1 --out build/stage3sim`, 08:38-08:41 (3 min 18 s) |
+| same, ss_cold / ff_hot | g_l0 -0.072 / -0.114 %, g_l1 -0.065 / -0.105 %, g_l8 -0.034 / -0.061 %, g_l96 -0.077 / -0.123 %, trim LSB 0.1296 / 0.1315 %; output CM 0.616 / 0.594 V | `signoff sim signoff/stage3.toml stage3 --corner ss_cold` (`ff_hot`) `-j 1 --out build/stage3sim_ss_cold` (`_ff_hot`), 08:45-08:49, 08:49-08:52 |
+| OTA bench on the extracted OTA alone (benches/ota.sp less its two device probes, build/ota/ota_noprobe.sp), tt / ss_cold / ff_hot | A0 93.2 / 88.4 / 93.4 dB, GBW 111.6 / 164.4 / 87.4 MHz, PM 85.8 / 95.2 / 77.6 deg, CM loop PM 72.3 / 78.8 / 67.1 deg, swing 1.8 / 1.4 / 1.8 V; the schematic OTA at tt: PM 87.0 deg, GBW 111.5 MHz, CM PM 73.0 deg | `signoff sim build/ota/ota_bench.toml ota --corner C -j 1 --out build/ota/sim_ext[_C]`, 08:42-08:45; the schematic's with `--schematic`, 08:03 |
+
+Third cut (the switch part compacted, no OTA):
+
 | what | figure | command, time (UTC, 2026-12-23) |
 |---|---|---|
 | array alone | 132.3 x 130.2 um, 17,227 um2, unchanged (XOR with the second cut's: 0 shapes) | `make layout CORE=stage3`, 08:16; XOR by build/compact/xor.py |
@@ -260,18 +281,18 @@ then. Stage 2's load from the routes (up to about 0.4 pF a side more with every 
 on this bench: it needs a whole-PGA deck with this extraction as stage 3.
 
 ## Not done yet
-- **OTA** not drawn; so no LVS of hacstep_stage3 through signoff/stage3.toml, and the area row still
-  judges the array. cells/hacstep_ota.sp changed while this was drawn
-  (md5 15b2460b at 04:50 and 05:08 UTC; the OTA helper resizes it until 05:40): it now has two
-  Miller caps of 41 um square (1,681 um2 each) and rppd resistors up to 37 um long.
-- **Area**: 30,127 um2 drawn, 39,532 um2 with the reserved strip, if the OTA fits in 165 x 57 um
-  with its pins on its top edge (inn within 12 um of its left end, to the sp pad; inp within 12 um
-  of its right end, to the sn pad; the rest to the channel's tracks). The margin to 40,000 is
-  468 um2 (2.8 um of height).
+- **Sign-off run**: `signoff run signoff/stage3.toml` not run (the bench ran at tt, ss_cold and
+  ff_hot through `signoff sim`). The row reads "met on the schematic" because the bench's
+  hacstep_bias has no layout (it is the bench's, not the stage's).
+- **The OTA bench** (benches/ota.sp) probes devices by name (@n.xo.xmt...), which the extraction
+  renumbers: it ran on the extracted OTA only as a copy without those two probes
+  (build/ota/ota_noprobe.sp, build/ota/ota_bench.toml).
+- **sn-outp 0.23 fF** against sp-outn 0.005 fF: side a's input line sees outp's side more than side
+  b's sees outn's, through a path not found yet (both sides are drawn as mirror images but for
+  Rb / Rfx and the reset TG's halves).
 - The third cut's couplings that the second cut did not have: cmfb to the cmfb-side refresh plates
   (15 fF each, their Metal4 lines side by side up to the caps), outp / outn to their channel
-  neighbours vdd / vss (23 / 31 fF over 158 um); cmfb sees outn by 2.5 fF more than outp. Seen on
-  the stage-3 bench at tt only (above); not at ss_cold / ff_hot, nor the CMFB loop's margin.
+  neighbours vdd / vss (32 / 48 fF in the whole stage); cmfb sees outn by 2.4 fF more than outp.
 - The bottom-plate routes' load on stage 2 is not yet simulated; neighbouring Metal5 lines
   (0.42 um pitch, up to 130 um long) couple plates of one side by up to 34 fF (t5n-t6n).
 - Couplings worth a second pass (array): sp-sn 16 fF; each Ct bit's own parasitic (about 13 % of a
@@ -304,6 +325,8 @@ build/layout/dev/hacstep_dev.toml power --corner tt`).
 Nets that benches reach: with the array as the listed leaf, the stage's own nets keep their
 schematic names (v(xdut.xs3.sp), v(xdut.xs3.sn), v(xdut.xs3.cmfb)) and the series caps' inner
 nets are v(xdut.xs3.xarr.cqp1) ... (cqp1-3, cqn1-3, qa1-3, qb1-3, pa1, pb1), labelled in the
-layout's top cell. Once hacstep_stage3 itself is the drawn leaf, its flat extraction names them
-xarr_cqp1 and so on (v(xdut.xs3.xarr_cqp1)); sp, sn and cmfb are then to be labelled in its top
-cell.
+layout's top cell. With hacstep_stage3 itself the drawn leaf (signoff/stage3.toml, fourth cut), its
+flat extraction names them xarr_cqp1 and so on (v(xdut.xarr_cqp1) on benches/stage3.sp, which
+reaches none of them; the OTA's inner nets are xota_o1a, xota_fa ...); sp, sn, cmfb, outp and outn
+keep their names (labelled in the top cell). benches/stage3.sp stops if its .ic node xdut.cmfb is
+missing.
