@@ -1,22 +1,23 @@
-# Stage 3 drawn: the unit array, the switches, drivers, phase buffers and CMFB (third cut: compacted)
+# Stage 3 drawn: the unit array, the switches, drivers, phase buffers, CMFB and OTA (fourth cut: the OTA drawn)
 
-Issue 6, part B. One KLayout script on the kit's PCells (cmim, nmos, pmos, ptap1, ntap1),
-`layout/stage3.py`, draws two things:
+Issue 6, part B. One KLayout script on the kit's PCells (cmim, nmos, pmos, rppd, ptap1, ntap1),
+`layout/stage3.py`, draws three things:
 - `hacstep_array3` (`cells/hacstep_array3.sp`), stage 3's whole capacitor array, alone in
   `build/layout/stage3.gds`: the drawn leaf that signoff/hacstep.toml lists (unchanged by the second
   cut: XOR against the first cut's GDS is empty);
-- `hacstep_stage3` in `build/layout/stage3_core.gds`: the array as one instance, with below it the 20
-  `hacstep_grp` (a cell per size), the fixed switches, the three phase buffers, the output short and
-  the CMFB's switches, beside it the two summing-node switches and the CMFB's caps, and at the
-  bottom a channel for the OTA over an empty strip where the OTA goes (165 x 57 um). The OTA is not
-  drawn yet.
+- `hacstep_ota` (`cells/hacstep_ota.sp` at s = 1), alone in `build/layout/ota.gds` for its own checks;
+- `hacstep_stage3` in `build/layout/stage3_core.gds`, the drawn cell that signoff/stage3.toml lists:
+  the array as one instance, with below it the 20 `hacstep_grp` (a cell per size), the fixed
+  switches, the three phase buffers, the output short and the CMFB's switches, beside it the two
+  summing-node switches and the CMFB's caps, at the bottom a channel for the OTA and under it the
+  OTA, as wide as the stage.
 
-    make layout CORE=stage3     # draw both, kit DRC of each (one thread), the array's LVS and C-only extraction, picture
+    make layout CORE=stage3     # draw all three, kit DRC of the array and of the whole stage (one thread), the whole stage's LVS and C-only extraction, picture
 
-The target writes both GDS, runs the kit's `run_drc.py --mp=1 --density_thr=1 --no_density` into
+The target writes the GDS, runs the kit's `run_drc.py --mp=1 --density_thr=1 --no_density` into
 `build/layout/drc_stage3/` (top hacstep_array3) and `build/layout/drc_stage3_core/` (top
-hacstep_stage3), then `signoff extract signoff/stage3.toml` (the array) into
-`build/extracted/hacstep_array3.spice`, and the picture `docs/layout_stage3.png` (the whole drawn
+hacstep_stage3), then `signoff extract signoff/stage3.toml` (the whole stage, flat) into
+`build/extracted/hacstep_stage3.spice`, and the picture `docs/layout_stage3.png` (the whole drawn
 stage). `--density_thr=1` is what makes the kit's deck run on one thread: `--mp` only splits the
 deck, and without it the main and maximal decks use every core ("Klayout will use 8 thread(s)" in
 their logs).
@@ -87,8 +88,9 @@ cells/hacstep_switch.sp, cells/hacstep_cmfb.sp, no value changed), drawn in 165.
             | row B: t5..t11 (7 groups)                >  bottom-plate net and a unit enable    |
             | row C: r0..r4 | J1 | hacstep_fix3 | hacstep_cmfb3s                                |
     y -47.4 | the OTA's channel: 11 tracks                                                      |
-    y -56.4 |== reserved strip, 165 x 57 um, no shape ========================================|
-    y-113.4   (the sp lane and pad down the left edge, sn down the right, over a vss shield)
+    y -56.4 |== hacstep_ota, 165 x 46.9 um (fourth cut; the strip was reserved 57 um tall) =====|
+    y-103.4   (the sp lane and pad down the left edge, sn down the right, over a vss shield, on
+              into the OTA's inn / inp TopMetal2 pins)
 
 - **One cell style, stacked** (`switch_cell(..., stack=True)`): a row of NMOS below, a row of PMOS
   above, one channel of Metal2 tracks (0.42 um pitch) between them, as before; but each row has
@@ -151,7 +153,86 @@ cells/hacstep_switch.sp, cells/hacstep_cmfb.sp, no value changed), drawn in 165.
   schematic); vbp vbpc vbnc vbn on their channel tracks; sp / sn on their pads. Nothing crosses
   the reserved strip. Coordinates: `make layout` prints them (and the strip's corners).
 
+## The OTA (layout/stage3.py, third part; 2026-12-23 07:45-08:40 UTC)
+`hacstep_ota` as committed (cells/hacstep_ota.sp, s = 1, unchanged: no value or form changed for the
+layout), 33 devices, one cell drawn at the stage's width (165.0 x 46.9 um; its devices and wiring
+span 150.8 um, the side rails take the rest so that its input pins lie under the summing-node
+lanes). Side b (inn, o1b, outn) on the left, side a on the right, mirror-symmetric about the cell's
+axis but for the centre devices.
+
+    x (um) 0   3    11.7                           53.9 55.0                 110.0 111.1             153.3  165
+    y 46.9 |inn |    [ Ccb 41 um square, plate outn ]     [pins: outn .. outp]      [ Cca, plate outp ]    inp|
+           |    |    under it: Rfx Rsa Rsb | Rzb |       row 4 fold sinks, G4 vbn   under it the mirror     |
+           |    |    side column: Mtb (row 1),           C2 (15 tracks)             image: Rsb Rsa Rb,      |
+           |    |    Mp2b (row 2), M2b (row 3)           row 3, G23 (vbp vbpc)      Rza, Mta Mp2a M2a       |
+           |    |                                        row 2, C1 (11 tracks)                              |
+           |    |                                        row 1 input pair                                   |
+    y 0    |====|=== B0: inn, vss, inp along the bottom under a vss Metal3 cover ===========================|
+    (inputs at 1.3 um from the edges, the vss guard at 3 um; the middle, 55.0-110.0, holds rows 1-4:
+     row 1 the input pair; row 2 Mrb | Mblb Mpcb | Mpx-Mpd | Mpca Mbla; row 3 Mcb Mbb | Mctc Mctl
+     Mfx | Mba Mca | Mra; row 4 the sinks)
+
+- **Rows.** Four device rows, one finger a PCell instance (nmos / pmos at ng = 1, the schematic's
+  finger width and length), neighbours overlapping on their shared source/drain strip so that a row
+  of fingers is one diffusion as in a multi-finger device, and two devices can be interdigitated.
+  Row 1: the input pair (PMOS); row 2: the PMOS cascodes, upper sources with the vctl diode, booster
+  loads, the reset PMOS; row 3: the NMOS cascodes, boosters, CM control (Mctc Mctl Mfx), the reset
+  NMOS; row 4: the fold sinks. The side columns (under the caps) hold per side the tail half (row 1),
+  the second-stage load Mp2 (row 2) and the second-stage NMOS M2 (row 3). One NWell over rows 1-2,
+  ntap1 and ptap1 at the row ends (LU.a clean).
+- **Channels.** Between rows, Metal2 tracks one a net (0.42 um pitch): source/drain strips rise or
+  drop on Metal1 to their net's track; each run of gates of one net is one Metal1 bar over its poly
+  pads and drops to a track on the gate side. In a channel the lower row's tracks lie below the
+  upper row's, so that no two Metal1 strips meet. Nets go from channel to channel on Metal3 risers
+  over the devices; the pins rise on Metal4 to the top edge.
+- **Matching.** Input pair: one diffusion of 34 fingers (8 um, L 0.3), drains between tail strips,
+  fully interdigitated B A B A ... A (each device one end finger, so no dummies: both row ends see
+  the same), centroids 0.04 um apart. Fold sinks (17 + 17 fingers, L 1): no net shared, so islands
+  A2 B5 A8 B10 A7 B2 (each device one end island), centroids 0.03 um apart. Their degeneration
+  resistors (rppd 17 x 37 um) as two parallel 8.5 um strips each, A B | B A across the axis under
+  the two caps (centroids on the axis; the LVS merges the strips, w add). Upper sources and the vctl
+  diode on one vdd diffusion in two-finger units A B B D A A B: all three centroids on the diode's.
+  Cascodes (NMOS, PMOS), boosters, booster loads, Mp2, M2, Rz and Cc: mirror pairs about the axis.
+  `make layout` prints the centroids.
+- **Inputs and outputs.** inn and inp come in as TopMetal2 pins at the top corners (2 um wide, under
+  the stage's sp / sn lanes), drop through a stack to Metal3 down the side edges behind a vss guard
+  (Metal3, Metal4 and Metal5, 1.7 um further in) and run along the bottom on Metal2 (vss between them, a vss
+  Metal3 cover over them) to the pair's gate bars: every output, bias and clock line is above the
+  pair, under the caps or beside them. Each output is its own cap's bottom plate (Metal5) and leaves
+  on Metal4 under it; Rz's far end (za / zb) reaches the top plate through a TopMetal1 tongue out of
+  the cap's lower edge.
+- **Balance.** The reset TG's PMOS sits at the middle's left end and its NMOS at the right end, so
+  that o1a's and o1b's lines are alike (o1a next to ta and vctl, o1b next to vctl and tb).
+- **Pins** on the top edge (labels on Metal4, each also on Metal3 at the edge; inn / inp on
+  TopMetal2): inn (1.3 um from the left end), outn, rsb, vdd, vbp, vbnc, vss, cmfb, vdd, vbpc, vss,
+  vbn, rs, outp, inp (1.3 um from the right end).
+- **In the stage**: the cell's top edge on the strip's upper edge (y -56.43) and its sides on the
+  stage's; its TopMetal2 inputs continue the sp / sn lanes; every other pin rises on Metal3 across
+  the channel's lower lines to its own (Via3 onto a Metal4 line, Via2 onto cmfb's Metal2), with
+  rs = psbuf and rsb = psb.
+
 ## Figures
+Fourth cut (the OTA drawn; branch ota-layout):
+
+| what | figure | command, time (UTC, 2026-12-23) |
+|---|---|---|
+| whole stage with its OTA | 165.0 x 229.5 um = 37,861 um2 bounding box (budget 40,000; the third cut's strip was 57 um, the OTA takes 46.9) | `make layout CORE=stage3`, 08:33-08:34 (44 s with both DRC runs and the whole stage's LVS); again on the final script 08:52-08:53, the same |
+| OTA | 165.0 x 46.9 um as drawn (bounding box 164.4 x 46.9 = 7,705 um2); devices and wiring 150.8 x 46.9 um = 7,073 um2 | same (printed); the 150.8 um from the same script without the stage's width, 08:12 |
+| DRC | both GDS clean (array; whole stage with the OTA); the OTA alone clean | same; `python3 $PDK_ROOT/.../run_drc.py --path=build/ota/ota.gds --topcell=hacstep_ota --run_dir=build/ota/drc --mp=1 --density_thr=1 --no_density`, 08:39 (14 s) |
+| LVS, whole stage | matched uniquely, 583 devices and 247 nets each side (cells/hacstep_stage3.sp with xota) | `signoff extract signoff/stage3.toml --to build/stage3x`, 08:34 (3 s) |
+| LVS, OTA alone | matched uniquely, 46 devices after merging (33 in cells/hacstep_ota.sp; the parameterised schematic, w={170u*s} and so on, read as it is) | `signoff extract build/ota/ota.toml --out build/ota/lvs --to build/ota/extracted`, 08:39 |
+| centroids | input pair 0.04 um apart, fold sinks 0.03 um, upper sources and vctl diode 0, sink resistors 0 | printed by `make layout` |
+| inputs to outputs (whole stage) | sp-outp 0.005 fF (adds to Cf3), sp-outn 0.005, sn-outn 0.02 (adds to Cf3), sn-outp 0.23 fF; the OTA alone: inn-outp, inp-outn 0, inn-outn 0, inp-outp 0.19 | `python3 build/ota/caps.py build/stage3x/hacstep_stage3.spice sp sn outp outn ...`, 08:35; same on build/ota/extracted/hacstep_ota.spice, 08:39 |
+| sp, sn wiring | 192.9 / 188.2 fF (third cut without the OTA 151.2 / 147.1): the OTA's input lines 41.8 / 41.1 fF of it (32.0 / 29.6 to vss, 1.5 inn-inp, 2.0 / 2.1 to fb / fa, 1.9 / 2.1 to tail); sp-sn 17.9 fF | same |
+| o1a, o1b (first-stage outputs) | 44.8 / 45.6 fF (to ta 12.6 / tb 8.2, fa 6.3 / fb 9.9, outp 4.4 / outn 5.1, o1a-o1b 3.8) | same |
+| fa, fb (fold nodes) | 74.2 / 71.8 fF (fa-fb 14.3) | same |
+| outp, outn wiring | 179.2 / 186.0 fF in the stage (the OTA's own part 46.8 / 46.4 fF; the rest is the channel and the switch part: outp-vdd 31.8, outn-vss 47.6 as their channel neighbours) | same |
+| stage-3 bench, whole stage extracted (OTA included), tt | g_l0 -0.101 %, g_l1 -0.093 %, g_l8 -0.058 %, g_l96 -0.109 %, trim LSB 0.1304 %; output CM 0.605 V in every configuration (third cut, schematic OTA: -0.123, -0.116, -0.081, -0.131 %, 0.1304 %) | `signoff sim signoff/stage3.toml stage3 --corner tt -j 1 --out build/stage3sim`, 08:38-08:41 (3 min 18 s) |
+| same, ss_cold / ff_hot | g_l0 -0.072 / -0.114 %, g_l1 -0.065 / -0.105 %, g_l8 -0.034 / -0.061 %, g_l96 -0.077 / -0.123 %, trim LSB 0.1296 / 0.1315 %; output CM 0.616 / 0.594 V | `signoff sim signoff/stage3.toml stage3 --corner ss_cold` (`ff_hot`) `-j 1 --out build/stage3sim_ss_cold` (`_ff_hot`), 08:45-08:49, 08:49-08:52 |
+| OTA bench on the extracted OTA alone (benches/ota.sp less its two device probes, build/ota/ota_noprobe.sp), tt / ss_cold / ff_hot | A0 93.2 / 88.4 / 93.4 dB, GBW 111.6 / 164.4 / 87.4 MHz, PM 85.8 / 95.2 / 77.6 deg, CM loop PM 72.3 / 78.8 / 67.1 deg, swing 1.8 / 1.4 / 1.8 V; the schematic OTA at tt: PM 87.0 deg, GBW 111.5 MHz, CM PM 73.0 deg | `signoff sim build/ota/ota_bench.toml ota --corner C -j 1 --out build/ota/sim_ext[_C]`, 08:42-08:45; the schematic's with `--schematic`, 08:03 |
+
+Third cut (the switch part compacted, no OTA):
+
 | what | figure | command, time (UTC, 2026-12-23) |
 |---|---|---|
 | array alone | 132.3 x 130.2 um, 17,227 um2, unchanged (XOR with the second cut's: 0 shapes) | `make layout CORE=stage3`, 08:16; XOR by build/compact/xor.py |
@@ -200,18 +281,18 @@ then. Stage 2's load from the routes (up to about 0.4 pF a side more with every 
 on this bench: it needs a whole-PGA deck with this extraction as stage 3.
 
 ## Not done yet
-- **OTA** not drawn; so no LVS of hacstep_stage3 through signoff/stage3.toml, and the area row still
-  judges the array. cells/hacstep_ota.sp changed while this was drawn
-  (md5 15b2460b at 04:50 and 05:08 UTC; the OTA helper resizes it until 05:40): it now has two
-  Miller caps of 41 um square (1,681 um2 each) and rppd resistors up to 37 um long.
-- **Area**: 30,127 um2 drawn, 39,532 um2 with the reserved strip, if the OTA fits in 165 x 57 um
-  with its pins on its top edge (inn within 12 um of its left end, to the sp pad; inp within 12 um
-  of its right end, to the sn pad; the rest to the channel's tracks). The margin to 40,000 is
-  468 um2 (2.8 um of height).
+- **Sign-off run**: `signoff run signoff/stage3.toml` not run (the bench ran at tt, ss_cold and
+  ff_hot through `signoff sim`). The row reads "met on the schematic" because the bench's
+  hacstep_bias has no layout (it is the bench's, not the stage's).
+- **The OTA bench** (benches/ota.sp) probes devices by name (@n.xo.xmt...), which the extraction
+  renumbers: it ran on the extracted OTA only as a copy without those two probes
+  (build/ota/ota_noprobe.sp, build/ota/ota_bench.toml).
+- **sn-outp 0.23 fF** against sp-outn 0.005 fF: side a's input line sees outp's side more than side
+  b's sees outn's, through a path not found yet (both sides are drawn as mirror images but for
+  Rb / Rfx and the reset TG's halves).
 - The third cut's couplings that the second cut did not have: cmfb to the cmfb-side refresh plates
   (15 fF each, their Metal4 lines side by side up to the caps), outp / outn to their channel
-  neighbours vdd / vss (23 / 31 fF over 158 um); cmfb sees outn by 2.5 fF more than outp. Seen on
-  the stage-3 bench at tt only (above); not at ss_cold / ff_hot, nor the CMFB loop's margin.
+  neighbours vdd / vss (32 / 48 fF in the whole stage); cmfb sees outn by 2.4 fF more than outp.
 - The bottom-plate routes' load on stage 2 is not yet simulated; neighbouring Metal5 lines
   (0.42 um pitch, up to 130 um long) couple plates of one side by up to 34 fF (t5n-t6n).
 - Couplings worth a second pass (array): sp-sn 16 fF; each Ct bit's own parasitic (about 13 % of a
@@ -244,6 +325,8 @@ build/layout/dev/hacstep_dev.toml power --corner tt`).
 Nets that benches reach: with the array as the listed leaf, the stage's own nets keep their
 schematic names (v(xdut.xs3.sp), v(xdut.xs3.sn), v(xdut.xs3.cmfb)) and the series caps' inner
 nets are v(xdut.xs3.xarr.cqp1) ... (cqp1-3, cqn1-3, qa1-3, qb1-3, pa1, pb1), labelled in the
-layout's top cell. Once hacstep_stage3 itself is the drawn leaf, its flat extraction names them
-xarr_cqp1 and so on (v(xdut.xs3.xarr_cqp1)); sp, sn and cmfb are then to be labelled in its top
-cell.
+layout's top cell. With hacstep_stage3 itself the drawn leaf (signoff/stage3.toml, fourth cut), its
+flat extraction names them xarr_cqp1 and so on (v(xdut.xarr_cqp1) on benches/stage3.sp, which
+reaches none of them; the OTA's inner nets are xota_o1a, xota_fa ...); sp, sn, cmfb, outp and outn
+keep their names (labelled in the top cell). benches/stage3.sp stops if its .ic node xdut.cmfb is
+missing.
