@@ -31,11 +31,13 @@ def probes(k, text):
     The differential loop is broken at the OTA's inputs and injected in antiphase. The
     common-mode loop is broken at the OTA's outputs and injected in phase: every common-mode path
     meets there (the CMFB's, and the one through Cf, the floating summing nodes and the input
-    pair's tail), so the margin read is that of the whole common-mode loop.
+    pair's tail), so the margin read is that of the whole common-mode loop. The breaks are made by
+    pgadeck.break_ota, by the OTA's nets: on a schematic stage its instance's pins move to the
+    probes' nodes; on the flat extraction of stage 3 the input pair's gates (on sp, sn) and the
+    output devices' drains and Miller caps (on outp, outn) do, each move checked against the OTA's
+    schematic. The probes' network side keeps the stage's own nets.
     """
-    nodes, line = pgadeck.ota_nodes(text)
-    names = dict(nodes, inp=f"lbip_{k}", inn=f"lbin_{k}", outp=f"lbop_{k}", outn=f"lbon_{k}")
-    new = " ".join([line.split()[0], *(names[port] for port in pgadeck.OTA_PORTS), "hacstep_ota"])
+    nodes = pgadeck.ota_nodes(k, text)
     extra = [f"* Tian's loop probes of the loops bench (benches/loops.py), not part of stage {k}",
              f"vlbp_{k} lbip_{k} {nodes['inp']} dc 0 ac {{lbv*lbd_{k}}}",
              f"vlbn_{k} lbin_{k} {nodes['inn']} dc 0 ac {{lbv*lbd_{k}}} 180",
@@ -48,7 +50,7 @@ def probes(k, text):
     # the DC paths first, so that the CMFB's DC law reads the stage's output nets, on the network's
     # side of the common-mode break, and not the OTA's pins
     text = pgadeck.dc_paths(k, text)
-    text = re.sub(r"\s+".join(map(re.escape, line.split())), new, text, count=1)
+    text = pgadeck.break_ota(k, text, {"inp": f"lbip_{k}", "inn": f"lbin_{k}", "outp": f"lbop_{k}", "outn": f"lbon_{k}"})
     return re.sub(r"(?im)^\.ends\b", "\n".join(extra) + "\n.ends", text, count=1)
 
 
@@ -111,8 +113,8 @@ def main():
             params = " ".join(f"lbd_{k}=0 lbc_{k}=0" for k in (1, 2, 3))
             control = [".control", "set num_threads=1"]
             for k in stages:
-                out = pgadeck.ota_nodes((pgadeck.ROOT / "cells" / f"{pgadeck.STAGES[k - 1]}.sp").read_text())[0]["outp"]
-                outn = pgadeck.ota_nodes((pgadeck.ROOT / "cells" / f"{pgadeck.STAGES[k - 1]}.sp").read_text())[0]["outn"]
+                pins, _ = pgadeck.ota_map(k)
+                out, outn = pins["outp"], pins["outn"]
                 for loop, nodes, sources in (("d", (f"xdut.xs{k}.lbip_{k}", f"xdut.xs{k}.lbin_{k}"), (f"vlbp_{k}", f"vlbn_{k}")),
                                              ("c", (pgadeck.stage_net(k, out), pgadeck.stage_net(k, outn)), (f"vlcp_{k}", f"vlcn_{k}"))):
                     for run, (lbv, lbi) in enumerate(((1, 0), (0, 1)), 1):

@@ -38,7 +38,7 @@ F_C = 1e6  # where the capacitances are read: far above the DC paths, far below 
 
 def probes(k, text):
     """A copy of stage k with AC current sources on its summing nodes (parameters inz_k, inc_k)."""
-    nodes, _ = pgadeck.ota_nodes(text)
+    nodes = pgadeck.ota_nodes(k, text)
     extra = [f"* AC probes of the noise bench (benches/noise.py), not part of stage {k}",
              f"inzp_{k} 0 {nodes['inp']} dc 0 ac {{inz_{k} + inc_{k}}}",
              f"inzn_{k} 0 {nodes['inn']} dc 0 ac {{inz_{k}}} 180"]
@@ -71,14 +71,39 @@ def corner():
         return header.readline().lstrip("* ").split()[0]
 
 
-def shares(text, k):
-    """{group: % of the output noise power} for stage k from one per-source summary."""
+def flat_ota(k):
+    """None for a stage with a hacstep_ota instance; for a flat stage (the extraction, whose
+    devices are renumbered) ({ngspice path of each OTA device}, {those of its input pair}),
+    found by the OTA's nets (pgadeck.ota_devices)."""
+    text, _ = pgadeck.stage_text(k)
+    found = pgadeck.devices(text)
+    if any(d[3] == "hacstep_ota" for d in found):
+        return None
+    members = pgadeck.ota_devices(k, text)
+    pins, _ = pgadeck.ota_map(k)
+    path = {d[0]: f"xdut.xs{k}.{d[1].lower()}" for d in found}
+    pair = {path[d[0]] for d in found if d[0] in members and pgadeck.MOS.match(d[3]) and d[2][1] in (pins["inp"], pins["inn"])}
+    return {path[n] for n in members}, pair
+
+
+def shares(text, k, flat=None):
+    """{group: % of the output noise power} for stage k from one per-source summary.
+
+    On a flat stage (flat: flat_ota(k)) the OTA's devices have no instance names: only the input
+    pair (the gates on the summing nodes) is told apart from the rest of the OTA."""
     power = {}
     for name, value in SOURCE.findall(text):
         power[name] = power.get(name, 0.0) + float(value) ** 2
     total = sum(power.values())
     if not total:
         raise RuntimeError(f"stage {k}: no per-source noise summary printed")
+    if flat:
+        members, pair = flat
+        inside = sum(v for n, v in power.items() if n in members)
+        found = {"input pair": sum(v for n, v in power.items() if n in pair)}
+        found["rest of the OTA"] = inside - found["input pair"]
+        found["outside the OTA"] = total - inside
+        return {group: 100 * v / total for group, v in found.items()}
     ota = f"xdut.xs{k}.xota."
     found, inside = {}, sum(v for n, v in power.items() if n.startswith(ota))
     for group, names in GROUPS.items():
@@ -120,14 +145,14 @@ def main():
                 block = re.search(rf"(?s)^shares_{k}_begin$(.*?)^shares_{k}_end$", out, re.M)
                 if not block:
                     raise RuntimeError(f"stage {k}: no noise summary between its markers")
-                share[k] = shares(block[1], k)
+                share[k] = shares(block[1], k, flat_ota(k))
         # the instant the summing-node switch opens: sampling phase held, its early copy low
         sampling = {"p1": "p2", "p2": "p1"}[phase]
         lines = []
         for k in stages:
             nodes = f"xdut.xs{k}"
             lines += [f"alterparam inc_{k}=1", "reset", f"ac lin 1 {F_C:g} {F_C:g}"]
-            lines += [f"let z = abs(v({nodes}.{pgadeck.ota_nodes(open(pgadeck.ROOT / 'cells' / f'{pgadeck.STAGES[k - 1]}.sp').read())[0]['inp']}))",
+            lines += [f"let z = abs(v({nodes}.{pgadeck.ota_map(k)[0]['inp']}))",
                       f'echo "zn_{k} = $&z"', f"alterparam inc_{k}=0"]
         # the stages that amplify on `phase` sample on the other one
         out = held(f"open_{sampling}", sampling, False, lines)

@@ -4,8 +4,27 @@ A command bench runs once a corner and sample. It takes the corner's models from
 $SIGNOFF_HEADER and the listed cells from $SIGNOFF_NETLIST, as the sign-off tool gives them,
 adds the levels above those cells (stages, top) from cells/, and runs ngspice in $SIGNOFF_DIR.
 Any failed simulation raises, so the bench exits non-zero.
+
+A listed cell comes from the netlist alone (issue 6, B.10-11): when hacstep_stage3 is a listed
+leaf, drawn and extracted, the decks drop the copy of cells/ (as the tool does for a deck bench),
+and a project subcircuit that is defined twice with two texts, or not at all, fails the bench by
+its name (check_cells). The extraction is flat, with the schematic's net names (x1/n becomes
+x1_n) and renumbered devices; the benches reach its nets by name and its OTA by its nets:
+- named nets (named_nets): the stage's cmfb, its summing nodes and, in stage 3, the series trim
+  caps' 14 inner nets; a name the netlist does not hold fails the bench with that name;
+- the OTA's pins (ota_map): from the stage's schematic, the hacstep_ota instance's port map, which
+  the extraction keeps as net names (sp, sn, outp, outn, cmfb in stage 3);
+- the OTA's devices in a flat stage (ota_devices): those whose gate is on the OTA's inputs (its
+  input pair), then every device reached from them through device terminals, stopping at the
+  OTA's pins (parasitic capacitors are not followed), and those on the nets only the OTA uses
+  (vbp vbpc vbnc vbn); checked against cells/hacstep_ota.sp (MOS fingers, width within 1 %);
+- the probe copies (break_ota): a pin of an OTA instance is renamed; in a flat stage the OTA's
+  device terminals on that net move to the new node (gates on sp/sn for the differential loop,
+  the output devices' drains and Miller caps on outp/outn for the common-mode loop), each move
+  checked against the OTA's schematic (MOS fingers equal, width and cmim area within 1 %).
 """
 
+import math
 import os
 import pathlib
 import re
@@ -62,6 +81,67 @@ def header(temp=None, vdd=None):
         lines.append(f".param vdd={vdd}")
     lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
     return "\n".join(lines) + "\n"
+
+
+SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*(?:\n|$)")
+
+
+def joined(text):
+    """SPICE text with its continuation lines joined (the same circuit)."""
+    return re.sub(r"\n\+", " ", text)
+
+
+def subckts(text):
+    """{name (lower case): [block, ...]} of every .subckt ... .ends block in text, in order."""
+    found = {}
+    for match in SUBCKT.finditer(text):
+        found.setdefault(match[1].lower(), []).append(match[0])
+    return found
+
+
+_NETLIST = {}
+
+
+def netlist():
+    """The text of the tool's netlist ($SIGNOFF_NETLIST: the listed cells), continuation lines joined."""
+    path = os.environ["SIGNOFF_NETLIST"]
+    if path not in _NETLIST:
+        _NETLIST[path] = joined(flat(path))
+    return _NETLIST[path]
+
+
+def _same(blocks):
+    return len({re.sub(r"\s+", " ", b.strip().lower()) for b in blocks}) == 1
+
+
+def drop_listed(text):
+    """text without the subcircuits that the tool's netlist defines: a listed cell comes from it."""
+    listed = subckts(netlist())
+    return SUBCKT.sub(lambda m: "" if m[1].lower() in listed else m[0], joined(text))
+
+
+def check_cells(deck):
+    """Fail, by name, if a project subcircuit (hacstep*) that the deck or the netlist instantiates is
+    defined nowhere, or twice with two texts (ngspice would keep the first and only warn). Identical
+    copies count as one: the tool's netlist repeats a listed cell that another listed cell uses."""
+    defined = subckts(netlist())
+    for name, blocks in subckts(deck).items():
+        defined.setdefault(name, []).extend(blocks)
+    for name, blocks in defined.items():
+        if name.startswith("hacstep") and not _same(blocks):
+            raise RuntimeError(f"subcircuit {name} is defined {len(blocks)} times with different texts "
+                               f"(in $SIGNOFF_NETLIST and the deck): a listed cell must come from the netlist alone")
+    used = set()
+    for line in (joined(deck) + "\n" + netlist()).split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            nodes = [w for w in words[1:] if "=" not in w]
+            if nodes and nodes[-1].lower().startswith("hacstep"):
+                used.add(nodes[-1].lower())
+    missing = sorted(used - set(defined))
+    if missing:
+        raise RuntimeError(f"subcircuit {', '.join(missing)} is used but defined neither in $SIGNOFF_NETLIST "
+                           f"nor by the deck")
 
 
 def simulate(name, text):
@@ -199,7 +279,10 @@ def pga():
     link = run_dir() / "hacstep_cosim.vvp"
     if not link.is_symlink():
         link.symlink_to(vvp)
-    return flat(ROOT / "benches" / "pga.inc").replace(str(vvp), "./hacstep_cosim.vvp")
+    text = drop_listed(flat(ROOT / "benches" / "pga.inc")).replace(str(vvp), "./hacstep_cosim.vvp")
+    check_cells(text)
+    check_nets(joined(text) + "\n" + netlist())
+    return text
 
 
 STAGES = ("hacstep_stage1", "hacstep_stage2", "hacstep_stage3")
@@ -219,31 +302,284 @@ def enables(code, trim=16):
     return {port: int(level) for port, level in found.items()}
 
 
-def ota_nodes(stage_text):
-    """{port: node} of the one hacstep_ota instance in a stage's subcircuit."""
-    lines = [line.split() for line in stage_text.split("\n") if line.strip().endswith(" hacstep_ota")]
-    if len(lines) != 1:
-        raise RuntimeError(f"expected one hacstep_ota instance in a stage, found {len(lines)}")
-    return dict(zip(OTA_PORTS, lines[0][1:-1])), " ".join(lines[0])
+MOS = re.compile(r"^sg13_(?:lv|hv)_[np]mos$", re.I)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+# stage 3's series trim caps' inner nets, inside its array instance (docs/blocks/stages.md, DR-9)
+INNER3 = "cqp1 cqp2 cqp3 cqn1 cqn2 cqn3 qa1 qa2 qa3 qb1 qb2 qb3 pa1 pb1".split()
+
+
+def _num(text, s=1.0):
+    """A SPICE value or {expression} of the cells (136u, {136u*s}, {41u*sqrt(s)}), with s given."""
+    expr = re.sub(r"(\d+(?:\.\d*)?(?:e[+-]?\d+)?)(meg|[fpnumkg])?",
+                  lambda m: f"({m[1]}*{SUFFIX[m[2].lower()] if m[2] else 1})", text.strip("{}' "), flags=re.I)
+    return float(eval(expr, {"__builtins__": {}}, {"s": s, "sqrt": math.sqrt}))
+
+
+def devices(block):
+    """[(line number, name, nodes, model, params)] of the element lines (x, m, r, c) of a joined block.
+
+    An x line's nodes are its words up to the first with '=', less the last (the subcircuit or
+    kit device); a parasitic r or c line (the extraction's Cw...) has two nodes and model 'r'/'c'.
+    """
+    found = []
+    for n, line in enumerate(block.split("\n")):
+        words = line.split()
+        if not words or words[0][0].lower() not in "xmrc":
+            continue
+        plain = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            plain.append(word)
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        kind = words[0][0].lower()
+        if kind == "x":
+            nodes, model = plain[:-1], plain[-1].lower() if plain else ""
+        elif kind == "m":
+            nodes, model = plain[:4], plain[4].lower()
+        else:
+            nodes, model = plain[:2], kind
+        found.append((n, words[0], nodes, model, params))
+    return found
+
+
+def _width(params, s=1.0):
+    return _num(params.get("w", "0"), s) * _num(params.get("m", "1"), s)
+
+
+def _fingers(params, s=1.0):
+    return round(_num(params.get("ng", "1"), s) * _num(params.get("m", "1"), s))
+
+
+def _area(params, s=1.0):
+    return _num(params.get("w", "0"), s) * _num(params.get("l", "0"), s) * _num(params.get("m", "1"), s)
+
+
+def _schematic(k):
+    """Stage k's schematic text (cells/), continuation lines joined."""
+    return joined((ROOT / "cells" / f"{STAGES[k - 1]}.sp").read_text())
+
+
+def ota_map(k):
+    """({OTA port: stage net}, s) of stage k, from its schematic's one hacstep_ota instance.
+
+    The extraction keeps the schematic's net names, so these are the OTA's pins in the extracted
+    stage too (stage 3: inp sn, inn sp, outp outp, outn outn, cmfb cmfb, rs psbuf, rsb psb).
+    """
+    found = [d for d in devices(_schematic(k)) if d[3] == "hacstep_ota"]
+    if len(found) != 1:
+        raise RuntimeError(f"expected one hacstep_ota instance in cells/{STAGES[k - 1]}.sp, found {len(found)}")
+    return dict(zip(OTA_PORTS, found[0][2])), _num(found[0][4].get("s", "1"))
+
+
+def _ota_cell():
+    """The OTA's devices as cells/hacstep_ota.sp writes them."""
+    block = subckts(joined(flat(ROOT / "cells" / "hacstep_ota.sp")))["hacstep_ota"][0]
+    return [d for d in devices(block) if d[3] != "hacstep_ota"]
+
+
+def stage_text(k):
+    """(text, listed) of stage k's subcircuit: the tool's netlist's if it lists the stage, else cells/."""
+    name = STAGES[k - 1]
+    blocks = subckts(netlist()).get(name)
+    if blocks:
+        if not _same(blocks):
+            raise RuntimeError(f"subcircuit {name} is defined {len(blocks)} times with different texts in $SIGNOFF_NETLIST")
+        return blocks[0], True
+    return joined(flat(ROOT / "cells" / f"{name}.sp")), False
+
+
+def _nets(block):
+    """Every net named in a block: its ports and its element lines' nodes."""
+    head = re.search(r"(?im)^\.subckt\s+\S+\s+(.*)$", block)
+    nets = {w for w in head[1].split() if "=" not in w} if head else set()
+    for _, _, nodes, _, _ in devices(block):
+        nets.update(nodes)
+    return nets
+
+
+def ota_devices(k, block):
+    """Line numbers of the OTA's devices in a flat stage k (no hacstep_ota instance), found by nets.
+
+    The OTA's input pair is every MOS whose gate is on the OTA's input nets; from its other
+    terminals every device is followed (kit devices only, not the parasitic capacitors), stopping
+    at the OTA's pins; the devices on a net that in the schematic only the OTA uses (its bias lines)
+    belong to it too. Checked against cells/hacstep_ota.sp: as many MOS fingers, width within 1 %.
+    """
+    pins, s = ota_map(k)
+    ends = set(pins.values())
+    others = [d for d in devices(_schematic(k)) if d[3] != "hacstep_ota"]
+    solo = {net for net in ends if not any(net in d[2] for d in others)}
+    found = [d for d in devices(block) if d[1][0] in "xXmM"]
+    start = {d[0] for d in found if MOS.match(d[3]) and d[2][1] in (pins["inp"], pins["inn"])}
+    if not start:
+        raise RuntimeError(f"stage {k}: no device has its gate on the OTA's inputs {pins['inp']}, {pins['inn']}")
+    on, terminals = {}, {d[0]: d[2] for d in found}
+    for d in found:
+        for net in d[2]:
+            on.setdefault(net, set()).add(d[0])
+    members, todo, seen = set(start), [m for n in start for m in terminals[n] if m not in ends], set()
+    while todo:
+        net = todo.pop()
+        if net in seen:
+            continue
+        seen.add(net)
+        for n in on.get(net, ()):
+            members.add(n)
+            todo += [m for m in terminals[n] if m not in ends and m not in seen]
+    for net in solo:
+        members |= on.get(net, set())
+    # a dummy (drain on its source) carries no current and the LVS drops it: not counted
+    real = [d for d in found if d[0] in members and MOS.match(d[3]) and d[2][0] != d[2][2]]
+    width, count = sum(_width(d[4]) for d in real), sum(_fingers(d[4]) for d in real)
+    want = sum(_width(d[4], s) for d in _ota_cell() if MOS.match(d[3]))
+    want_n = sum(_fingers(d[4], s) for d in _ota_cell() if MOS.match(d[3]))
+    if abs(width - want) > 0.01 * want or count != want_n:
+        raise RuntimeError(f"stage {k}: the OTA found from its nets has {count} MOS fingers, {width * 1e6:.2f} um; "
+                           f"cells/hacstep_ota.sp has {want_n}, {want * 1e6:.2f} um")
+    return members
+
+
+def break_ota(k, block, moves):
+    """A copy of stage k's block with the OTA's pins in `moves` ({OTA port: new net}) on new nets.
+
+    With a hacstep_ota instance (the schematic stages) its pins are renamed. In a flat stage (the
+    extraction) the OTA's device terminals on that net move: on an input, the gates on it (the
+    input pair); on any other pin, every terminal of the OTA's devices (ota_devices) on it. Each
+    move is checked against the OTA's schematic: as many MOS fingers, width and cmim area within 1 %.
+    """
+    pins, s = ota_map(k)
+    lines = block.split("\n")
+    found = devices(block)
+    inst = [d for d in found if d[3] == "hacstep_ota"]
+    if len(inst) > 1:
+        raise RuntimeError(f"stage {k}: {len(inst)} hacstep_ota instances")
+    if inst:
+        n, name, nodes, model, _ = inst[0]
+        words = lines[n].split()
+        for port, new in moves.items():
+            words[1 + OTA_PORTS.index(port)] = new
+        lines[n] = " ".join(words)
+        return "\n".join(lines)
+    members = ota_devices(k, block)
+    cell = _ota_cell()
+    for port, new in moves.items():
+        net = pins[port]
+        gate = port in ("inp", "inn")
+        width = area = 0.0
+        count = 0
+        for n, name, nodes, model, params in found:
+            if n not in members:
+                continue
+            where = [1] if gate and MOS.match(model) else [] if gate else range(len(nodes))
+            hit = [i for i in where if nodes[i] == net]
+            if not hit:
+                continue
+            words = lines[n].split()
+            for i in hit:
+                words[1 + i] = new
+            lines[n] = " ".join(words)
+            real = MOS.match(model) and nodes[0] != nodes[2]
+            width += _width(params) if real else 0
+            count += _fingers(params) if real else 0
+            area += _area(params) if model == "cap_cmim" else 0
+        if gate:
+            mine = [d for d in cell if MOS.match(d[3]) and d[2][1] == port]
+        else:
+            mine = [d for d in cell if MOS.match(d[3]) and port in d[2]]
+        want, want_n = sum(_width(d[4], s) for d in mine), sum(_fingers(d[4], s) for d in mine)
+        want_a = 0.0 if gate else sum(_area(d[4], s) for d in cell if d[3] == "cap_cmim" and port in d[2])
+        if abs(width - want) > 0.01 * want or count != want_n or abs(area - want_a) > 0.01 * max(want_a, 1e-18):
+            raise RuntimeError(f"stage {k}: moving the OTA's {port} ({net}) to {new} moved {count} MOS fingers, "
+                               f"{width * 1e6:.2f} um, and {area * 1e12:.1f} um2 of cmim; cells/hacstep_ota.sp has "
+                               f"{want_n}, {want * 1e6:.2f} um and {want_a * 1e12:.1f} um2 there")
+    return "\n".join(lines)
+
+
+def named_nets(k, block, text=""):
+    """{name: ngspice path} of the nets of stage k that benches name, checked in its block.
+
+    cmfb and the OTA's inputs (the summing nodes) of every stage; in stage 3 also the series trim
+    caps' 14 inner nets, flat in the extraction (xarr_cqp1, 'x1/n becomes x1_n') or inside the
+    array instance of the schematic (xarr.cqp1, looked up in text, the rest of the deck). A name
+    that the block does not hold fails, with that name.
+    """
+    pins, _ = ota_map(k)
+    nets = _nets(block)
+    found = {}
+    for role in ("cmfb", "inp", "inn"):
+        if pins[role] not in nets:
+            raise RuntimeError(f"net {pins[role]} (stage {k}'s OTA {role}) is not in {STAGES[k - 1]} as the netlist gives it")
+        found[pins[role]] = f"xdut.xs{k}.{pins[role]}"
+    if k == 3:
+        arr = [d for d in devices(_schematic(3)) if d[3] == "hacstep_array3"][0][1].lower()
+        inst = [d for d in devices(block) if d[3] == "hacstep_array3"]
+        inner = _nets(subckts(text).get("hacstep_array3", [""])[0]) if inst else set()
+        for net in INNER3:
+            if f"{arr}_{net}" in nets:
+                found[net] = f"xdut.xs3.{arr}_{net}"
+            elif inst and net in inner:
+                found[net] = f"xdut.xs3.{inst[0][1].lower()}.{net}"
+            else:
+                raise RuntimeError(f"net {arr}_{net} (the series trim caps' inner net {net}) is not in hacstep_stage3 "
+                                   f"as the netlist gives it")
+    return found
+
+
+def check_nets(text):
+    """Every net that the benches name, in each stage of a deck's whole text; returns {name: path}."""
+    found = {}
+    for k, name in enumerate(STAGES, 1):
+        blocks = subckts(text).get(name)
+        if not blocks:
+            raise RuntimeError(f"subcircuit {name} is not defined")
+        found.update({f"{k}:{n}": p for n, p in named_nets(k, blocks[0], text).items()})
+    return found
+
+
+def ota_nodes(k, block):
+    """{OTA port: net} of stage k (from its schematic), each checked to be a net of block."""
+    pins, _ = ota_map(k)
+    nets = _nets(block)
+    for port in ("inp", "inn", "outp", "outn", "cmfb"):
+        if pins[port] not in nets:
+            raise RuntimeError(f"net {pins[port]} (stage {k}'s OTA {port}) is not in {STAGES[k - 1]} as the netlist gives it")
+    return pins
 
 
 def static_pga(code, phase, edit=None):
     """The whole PGA held in one phase ('p1' or 'p2' high) at one code, for AC and noise analyses.
 
     edit(k, text) may change stage k's subcircuit text (k = 1..3), e.g. to insert probes into a copy.
-    The summing nodes and CMFB nodes, which only switching defines, get the test's own DC paths.
+    The edited copy is defined as STAGE_bench and the top's instance of the stage points at it, so a
+    stage that the tool's netlist lists (the extracted stage 3) is edited from the netlist's text
+    and the netlist is left as it is. The summing nodes and CMFB nodes, which only switching
+    defines, get the test's own DC paths.
     """
     cells = ROOT / "cells"
-    parts = [flat(cells / "hacstep.sp"), flat(cells / "hacstep_switch.sp")]
+    top = joined(flat(cells / "hacstep.sp"))
+    parts = [flat(cells / "hacstep_switch.sp")]
     for k, name in enumerate(STAGES, 1):
-        text = flat(cells / f"{name}.sp")
-        parts.append(edit(k, text) if edit else text)
+        text, listed = stage_text(k)
+        if edit:
+            text = edit(k, text)
+            text = re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\g<1>{name}_bench", text, count=1)
+            text = re.sub(rf"(?im)^(\.ends\s+){name}\b", rf"\g<1>{name}_bench", text, count=1)
+            top = re.sub(rf"(?im)^(xs{k}\s.*\s){name}\s*$", rf"\g<1>{name}_bench", top, count=1)
+            if f"{name}_bench" not in top:
+                raise RuntimeError(f"the top (cells/hacstep.sp) has no instance xs{k} of {name}")
+            parts.append(text)
+        elif not listed:
+            parts.append(text)
+    parts = [drop_listed(top)] + [drop_listed(part) for part in parts]
     parts.append(flat(ROOT / "benches" / "dut.inc"))
     high = {"p1": ("p1", "p1e"), "p2": ("p2", "p2e")}[phase]
     parts.append("vid vid 0 0")
     parts += [f"v{name} {name} 0 {{vdd*{int(name in high)}}}" for name in ("p1", "p1e", "p2", "p2e")]
     parts += [f"v{port} {port} 0 {{vdd*{level}}}" for port, level in enables(code).items()]
-    return "\n".join(parts) + "\n"
+    text = "\n".join(parts) + "\n"
+    check_cells(text)
+    return text
 
 
 def dc_paths(k, text):
@@ -258,9 +594,10 @@ def dc_paths(k, text):
     leakage lifted the nodes 90 mV at ff_cold, and stage 3 at code 511 found a railed operating
     point (build/benches/loops_op_ff_cold_511_p2, 2026-12-23). 1 MH inductors, tried next, made
     the operating point fail at ss_cold into a transient one that left stages 1 and 3 railed
-    (CI run of 2026-12-23; build/lead/opfix/lp).
+    (CI run of 2026-12-23; build/lead/opfix/lp). The nets are the OTA's pins by name (ota_map),
+    so the copy is the same on the schematic and on the flat extraction.
     """
-    nodes, _ = ota_nodes(text)
+    nodes = ota_nodes(k, text)
     extra = [f"* DC paths of the static test copy (benches/pgadeck.py), not part of stage {k}",
              f"rdcp_{k} {nodes['inp']} vcmi 1e8 noisy=0", f"rdcn_{k} {nodes['inn']} vcmi 1e8 noisy=0",
              f"bdcq_{k} dcq_{k} vss v = v(vbcm) + (v({nodes['outp']}) + v({nodes['outn']}))/2 - v(vcm)",
@@ -301,3 +638,22 @@ def stage_net(k, node):
     _, nets = _instance(top, STAGES[k - 1])
     net = nets[ports.index(node)]
     return net if net in _ports(top, "hacstep") else f"xdut.{net}"
+
+
+def main():
+    """The deck benches' check (typ.sp, power.sp: `shell ... pgadeck.py` in their run folder):
+    every net that the benches name in the stages, in the deck and netlist of the folder. A
+    missing name prints an ngspice-style 'Error:' line, which voids the run, and exits 1."""
+    text = "\n".join(joined(path.read_text()) for path in sorted(pathlib.Path(".").glob("*.sp*")))
+    try:
+        found = check_nets(text)
+    except RuntimeError as why:
+        print(f"Error: {why}", flush=True)
+        return 1
+    print(f"named nets found: {len(found)} (" + " ".join(sorted(set(found.values()))) + ")", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -51,6 +51,10 @@ set xtrtol=7
 * the decoder's .vvp: on a fresh clone, make rtl builds it here, under a lock (the sign-off runs
 * several decks at once); the run folder's link to it (cosim*) names the project
 shell readlink -m cosim* | sed "s|/build/rtl/.*||" | xargs flock /tmp/hacstep_rtl.lock make -s rtl -C
+* the nets that the benches name in the stages (cmfb, the summing nodes, stage 3's series caps'
+* inner nets) must be in the netlist this run has, by name: the extracted stage 3 is flat, and a
+* missing name prints an 'Error:' line that voids the run (benches/pgadeck.py, check_nets)
+shell readlink -m cosim* | sed "s|/build/rtl/.*|/benches/pgadeck.py|" | xargs python3
 save v(outp) v(outn)
 run
 let vd = v(outp) - v(outn)
