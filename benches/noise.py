@@ -19,6 +19,9 @@ degeneration resistors), upper sources, second stage (NMOS and PMOS loads), Rz (
 OTA (cascodes, boosters, CM control) and everything outside the OTA (CMFB, switches, bias): from
 ngspice's per-source summary of the integrated noise (pts_per_summary 1), whose entries are rms volts
 a source. The Rz and degeneration lines show that the kit's rppd makes thermal noise in .noise.
+On a flat stage (the extraction of stage 3 once its OTA is drawn) the devices are renumbered: the
+OTA's devices are found by its nets (pgadeck.ota_devices), and its shares are the input pair's and
+the rest of the OTA's only.
 Not in the estimate: the ADC's own kT/C, and noise folded by the switching beyond the sampled
 total of each phase.
 """

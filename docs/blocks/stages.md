@@ -60,7 +60,9 @@ global shunt, `rshunt=1e12` in signoff/hacstep.toml's [spice] options (design re
 
 Wire loads: stages 1 and 2 are not drawn and keep explicit estimates under `* estimate` lines.
 Stage 3 carries none: its array is simulated from its C-only extraction, and the rest of stage 3
-(still a schematic in the benches, since its OTA is not drawn) has no wire load yet.
+(still a schematic in the benches, since its OTA is not drawn) has no wire load yet. Once the OTA
+is drawn, the whole stage is one listed drawn leaf and every whole-circuit bench simulates its
+flat extraction (below, "Benches on the extracted stage 3").
 
 ## Switches and drivers
 Ron at ss, −20 C, 1.08 V, W = 1 µm, 10 mV across (first cut, `make tables`): the TG (NMOS L 0.5 µm,
@@ -102,7 +104,101 @@ Stages 1 and 2 alone were not rerun this round (their hand benches were in a bui
 first cut); they are measured in the whole PGA: the typ ramp and `make corners`/`make mc`
 (README), and the loops, noise and settling benches.
 
+## Benches on the extracted stage 3 (issue 6, part B, items 10 and 11)
+Once the OTA is drawn, hacstep_stage3 is the listed drawn leaf of signoff/hacstep.toml (layout
+build/layout/stage3_core.gds, parasitics "c") in place of hacstep_array3, and every whole-circuit
+bench simulates its flat C-only extraction, in which the schematic's net names stay (x1/n becomes
+x1_n: the series caps' inner nets are xarr_cqp1 ..) and the devices are renumbered. What the
+benches do for that (benches/pgadeck.py, loops.py, noise.py, typ.sp, power.sp), in both
+configurations (array only, or the whole stage):
+- **A listed cell comes from the netlist alone.** For a deck bench the tool drops the deck's own
+  copy (cells/hacstep_stage3.sp through pga.inc); the command benches drop from pga.inc and their
+  static copies every subcircuit that $SIGNOFF_NETLIST defines, and fail by name when a project
+  subcircuit is used but defined nowhere, or defined twice with two texts (ngspice keeps the first
+  and only warns). Identical copies count as one: the tool's netlist repeats hacstep_ota when a
+  listed cell uses another.
+- **Named nets by name.** cmfb and the summing nodes of each stage, and stage 3's 14 series-cap
+  inner nets (xarr_cqp1 .. flat, xarr.cqp1 .. in the schematic), are looked up in the netlist the
+  run has; a missing one fails the bench with its name. The deck benches run the same check from a
+  `shell` line (pgadeck.py in the run folder prints an ngspice-style `Error:` line, which the tool
+  takes as a failed run: tried on a test deck).
+- **Probes by the OTA's nets, not its instance.** The OTA's pins are the nets of the stage
+  schematic's hacstep_ota instance (stage 3: sn, sp, outp, outn, cmfb), which the extraction keeps.
+  With an OTA instance its pins move to the probes' nodes, as before. In a flat stage the OTA is
+  found from its nets: every MOS whose gate is on sp/sn (its input pair), then every device reached
+  from those through device terminals, stopping at the OTA's pins (parasitic capacitors are not
+  followed), and every device on the bias lines that only the OTA uses; it must have the MOS
+  fingers of cells/hacstep_ota.sp and their width within 1 % (a dummy, drain on source, is not
+  counted). The differential break moves the input pair's gates to the probe nodes, the
+  common-mode break the output devices' drains and Miller caps, each checked the same way. The
+  probed copy is defined as hacstep_stageK_bench and the top's instance points at it, so the tool's
+  netlist is included as it is. On a flat stage the noise bench's shares are the input pair's and
+  the rest of the OTA's only (no instance names).
+
+Tried (bench helper, 2026-12-23, build/x/ of the bench worktree) on a stand-in: the drawn part
+(everything but the OTA) extracted against the hand-written stage without its xota line
+(`signoff extract build/x/part.toml --out build/x/lvs --to build/x/extracted`: matched, 499 MOS,
+791 cmim, 3683 coupling caps), with the OTA instance line put back
+(build/x/hacstep_stage3_ext.sp), listed as the schematic of hacstep_stage3 in a copy of
+signoff/hacstep.toml (build/x/dev.toml). Two hand-made copies test the flat case: the OTA's 33
+devices flat in the stage with their finger counts (hacstep_stage3_flatng.sp), and split into 244
+fingers as Magic extracts them (hacstep_stage3_flat.sp). The loops bench gave stage 3 the same
+margins on the instance and on the flat copy with finger counts (86.9 deg OTA, 78.2 deg CMFB, tt),
+so the net-found breaks are the instance's breaks; split into fingers the margins read 85.1 and
+76.0 deg (the fingers' own junctions). Unit cases of the checks (build/x/unit/neg.py): a renamed
+cmfb, xarr_cqp1 or sp, two texts of hacstep_stage3, a missing hacstep_ota, a finger missing from the
+input pair or the output, one more gate on sp: each fails with its name or its counts.
+
+DR-9 on the stand-in, whole PGA at code 511 (build/x/dr9): the operating point converges with the
+global shunt, the 14 inner nets at 0 V (their only DC path, 1 TOhm to ground), sp and sn at
+vcmi = 0.25 V (p1 high), xdut.xs3.cmfb 0.3137 V (0.35 V with the benches' .ic, transient operating
+point by dynamic gmin, no fallback); without the shunt the matrix is singular at
+xdut.xs3.xarr_qa2/qa3 and only the transient fallback converges, leaving the inner nets at
+0.20-0.43 V.
+
+Figures at tt, `signoff sim CONFIG BENCH --corner tt -j 1 --out build/runs/NAME`, 07:47-08:52 UTC,
+with the array-only configuration of the same commit (signoff/hacstep.toml) beside them:
+
+| bench: figure | array only | stand-in (whole stage but its OTA extracted) |
+|---|---|---|
+| settle: error_pct, memory_pct, hold_ns | 0.00901 %, 0.0008 %, 1.06 ns | 0.00931 %, 0.0006 %, 1.11 ns |
+| loops: ota_pm_deg (stage 2 at 511 / stage 3) | 82.1 .. 88.4 (82.1 / 87.8) | 80.1 .. 86.9 (80.1 / 86.9) |
+| loops: cmfb_pm_deg (stage 2 at 511 / stage 3) | 74.9 .. 80.0 (74.9 / 78.6) | 73.6 .. 80.0 (73.6 / 78.2) |
+| noise: input_uv (ota2_uv, ota3_uv, ktc3_uv), 85 C | 124.81 (58.43, 29.38, 29.66) | 123.36 (55.10, 29.12, 29.70) |
+| trim: trim_code, base_error_pct | 15, 0.029 .. 0.040 % | 15, 0.004 .. 0.015 % |
+| boundary: dnl_step, mismatch samples 1 and 2 | -0.068 .. 0.019 | -0.085 .. 0.016 |
+| typ: gain_error_pct | region 1: -0.159 .. -0.072 % | region 1: -0.186 .. -0.091 %; all four: -0.195 .. -0.090 % |
+| power: supply_mw | 2.824 | 2.832 |
+
+The array-only figures equal the last CI's (docs/review.md: noise 125.0 uV, ota_pm 82.1-88.4 deg,
+cmfb_pm 74.9-80.0 deg at tt); the README's table predates the OTA's fourth round. The drawn
+routes load stage 2 (its margins at code 511 fall 2.0 and 1.3 deg, its OTA noise term is 3.3 uV lower) and add gain loss (typ 0.02-0.03 % lower, trim base error 0.025 % lower at
+the same trim code). The boundary samples draw their mismatch on other devices, so they are not
+comparable one to one. The ota bench does not hold stage 3.
+
+Run time (design review DR-6). The same decks run side by side under the same load (ngspice
+alone, build/x/timing, 08:41-09:22 UTC), array only against the flat copy with the OTA split into
+fingers, the nearest to the final extraction: a boundary sample 242 s against 410 s (1.69x; the
+stand-in with its OTA instance 330 s, 1.37x), settle's two runs 235 s against 406 s (1.73x), one
+loops deck 138 s against 196 s (1.42x), one noise deck 84 s against 112 s (1.34x), trim's bases
+run 83 s against 132 s (1.59x). Weighted by each bench's share of the sign-off's core time (from
+the array-only runs at tt: boundary 40 samples 162 core-min, settle 10 runs with the cut_tail
+fault 50, typ 40, loops 30, trim 22, noise 14, ota 14, power 3), the whole sign-off takes 1.62
+times the array-only core time: about 107 min on 8 cores from the last CI's 66 min (92 min at the
+stand-in's ratios), against the 75 min budget. Tried on the boundary sample (flat copy, same load):
+a 20 ns step limit instead of 5 ns -4 %; parallel fingers merged -7 % (and other mismatch draws);
+couplings under 0.1 fF lumped to ground -6 %; reltol 1e-2 instead of 3e-3 -26 % with every step
+DNL within 0.017 step of 3e-3, but reltol 6e-3 stopped twice at 71 ns with "timestep too small"
+at node iref, so no looser tolerance is taken; 20 AC points a decade in place of 40 in loops saved
+nothing (the operating point of each sweep dominates). Not done yet, each shortening only what is
+simulated: the settling reference stretched only over the cycles that carry its two samples (about
+40 % of the stretched run), typ on pgadeck's schedule (no flush cycle where only stage 3 changes,
+147 cycles a region in place of 195); with these and the boundary at reltol 1e-2 (once its start-up
+holds there) the estimate is
+about 85 min, still over the budget (signoff/pending, stage3-layout).
+
 ## Open
 - The rest of stage 3 (switches, drivers, CMFB) is drawn but not yet in the benches: its OTA is not
-  drawn, so the whole stage is not a listed drawn leaf (signoff/pending, stage3-layout).
+  drawn, so the whole stage is not a listed drawn leaf (signoff/pending, stage3-layout). The benches
+  are ready for it (above); the extraction slows them past the run-time budget (DR-6).
 - Charge injection per code is cancelled by the ± method and not measured on its own.
