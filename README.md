@@ -10,10 +10,12 @@ steps codes 32 to 127 by 1/95 on top of stage 2 held at 95/64, so within a regio
 changes at a time and every stage keeps a constant feedback factor.
 
 Every block is in transistors and the whole PGA runs at the five corners of the specification.
-Stage 3 is drawn except its OTA (layout/stage3.py): its unit array is a drawn leaf whose C-only
-extraction every whole-circuit bench simulates, while the rest of stage 3 is still simulated from
-its schematic until the OTA is drawn. The error model, the decoder's flow and the datasheet are not
-built yet (signoff/pending lists every open item).
+Stage 3 is drawn whole (layout/stage3.py: its common-centroid unit array, switches, drivers, CMFB
+and OTA, 165.0 x 229.5 um), DRC and LVS clean, and its C-only extraction is what the decks, the
+settling, trim, loop and noise benches simulate; the boundary bench still runs the drawn array
+alone with the rest of stage 3 from its schematic, for run time. Stages 1 and 2 and the bias
+generator are not drawn. The error model, the decoder's flow and the datasheet are not built yet
+(signoff/pending lists every open item).
 
 ## Block diagram
 
@@ -37,6 +39,7 @@ built yet (signoff/pending lists every open item).
 | CMFB | cells/hacstep_cmfb.sp | switched-capacitor CMFB: sense caps always on, refresh caps swapped each phase |
 | stages | cells/hacstep_stage1.sp, _stage2.sp, _stage3.sp (by hand) | non-flip-around, bottom-plate sampling, constant feedback factor; unit caps of 550 fF, 10 fF and 5 fF; one hacstep_grp (a group's driver and TGs) per enable group |
 | stage-3 array | cells/hacstep_array3.sp, layout/stage3.py | Cf3, base, binary, thermometer and the 5-bit trim (0.125 % steps, t = 16 nominal) of both sides with a ring of dummies: one subcircuit, one drawn common-centroid cell |
+| stage-3 layout | layout/stage3.py, docs/blocks/layout.md, docs/layout_stage3.png | the whole stage on the kit's PCells: the array, the group cells (PMOS over NMOS), the fixed switches, phase buffers and CMFB, and the OTA with its input pair and fold sinks interdigitated in common centroid |
 | switch library | cells/hacstep_switch.sp | transmission gates (NMOS L 0.5 um, PMOS L 0.25 um), vcmi switches, group drivers, hacstep_grp, phase buffers, stage 2's 8-unit cell |
 | top | cells/hacstep.sp | bias and the three stages, with the plan's ports |
 | decoder | rtl/hacstep_decoder.sv | region, step, trim to the stage enables, loaded at the frame strobe; reset to code 0, trim 16 |
@@ -98,9 +101,8 @@ that failed stands in signoff/pending with its reason.
 Other targets: `make tables` (gm/ID tables, switch on-resistance and tail headroom; docs/tables.md),
 `make trim` (the production trim at typical), `make logic` (the decoder's bench over all 512 codes
 and a synthesis check), `make rtl` (the decoder for the benches' co-simulation), `make layout
-CORE=stage3` (draws stage 3, the kit's KLayout DRC of the array and of the drawn stage on one
-thread, LVS and C-only extraction of the array through signoff/stage3.toml, and
-docs/layout_stage3.png), `make corners` (the typ ramp at the five corners; REGIONS=3 narrows it)
+CORE=stage3` (draws stage 3 and its array alone, the kit's KLayout DRC of both on one thread, LVS
+and C-only extraction of the whole stage through signoff/stage3.toml, and docs/layout_stage3.png), `make corners` (the typ ramp at the five corners; REGIONS=3 narrows it)
 and `make mc SEED=7 SAMPLES=N` (the typ ramp over N mismatch samples from that seed; CORNER=tt),
 each printing the gain error at each code and the lowest and highest step DNL (scripts/ramp.py),
 outside CI for time. `make model` and `make datasheet` are not built yet and say so.
@@ -119,6 +121,9 @@ Transient benches start each CMFB's control node by an aid of the bench (benches
 read their first code at cycle 4, when the output common mode is within 1 mV of its steady value
 (0.85 mV at tt, 0.5 mV at ss_cold). Every deck has one global shunt (rshunt 1 TOhm, in
 signoff/hacstep.toml), the DC path of the drawn array's series-cap inner nets (design review DR-9).
+A listed cell comes from the sign-off's netlist alone: where a bench lists hacstep_stage3 it runs
+the flat extraction, reaches its nets by name (a missing name fails the bench) and finds the OTA
+by its nets for the loop and noise probes (benches/pgadeck.py; docs/blocks/stages.md).
 
 ## Documents
 

@@ -210,7 +210,49 @@ command, corner and date; runs in build/ are not committed.
   88.6-97.0 deg, settling at ff_cold 0.0017 % (`signoff sim ... --corner`, 07:03-07:07 UTC), and the
   operating point of ff_cold's boundary sample 4 converges by dynamic gmin.
 
+## Layout: the drawn switch part left no room for the OTA
+- What failed: stage 3 drawn without its OTA already took 165.0 x 234.9 um = 38,752 um2 of the
+  plan's 40,000 um2 (`make layout CORE=stage3`, 2026-12-23 05:09 UTC); the OTA needs about 7,000.
+- Cause: each switch cell had its NMOS and PMOS side by side with a 16-track channel between
+  (a group cell 31.7 x 11.8 um for 20 small transistors), and the 44 bottom-plate lines ran in a
+  channel of their own, 20 um tall, under the array.
+- Fix: PMOS over NMOS on one shared channel (a group cell 15.38 x 11.85 um, the fixed part 49.2 x
+  18.5 um), the bottom-plate lines on Metal5 over the rows, the summing-node switches and the
+  CMFB's caps beside the array: 30,127 um2 without the OTA, 37,861 um2 with it (165.0 x 229.5 um;
+  `make layout CORE=stage3`, 08:16 and 08:52 UTC; docs/blocks/layout.md).
+
+## The stage-3 bench stopped on the whole extracted stage
+- What failed: benches/stage3.sp on the whole stage's extraction stopped at 2.95 us with
+  "Timestep too small" on node bin#branch (2026-12-23, 08:38 UTC).
+- Cause: the bench's two input sources handed over with a 0.4 V step between them.
+- Fix: they hand over at tw + 50 ns, where both give +a0; the waveform the stage samples is
+  unchanged (`signoff sim signoff/stage3.toml stage3 --corner tt`: trim LSB 0.1304 %).
+
+## The fault cut_tail no longer matched the drawn stage
+- What failed: the planted fault cut the tail in cells/hacstep_ota.sp only; with stage 3 drawn and
+  extracted, the patched schematic no longer matches the layout, so the fault's run could not
+  extract stage 3 (found by reading the patch against the new sign-off, 09:30 UTC).
+- Cause: the drawn OTA is the schematic's twin; a fault in one must be in both.
+- Fix: the patch also narrows the drawn tail's 34 fingers from 5 um to 0.44 um (W 170 to 15 um in
+  both), and the fault's build step redraws the stage in the copy (`make build/layout/stage3.gds`).
+  On a copy: the patched layout's LVS matches and its extraction has the 34 narrow fingers
+  (`signoff extract signoff/stage3.toml`, 09:33 UTC).
+
+## The whole extracted stage 3 slows the benches past the run-time budget
+- What failed: with every whole-circuit bench on the extracted stage 3 the whole sign-off was
+  estimated at about 107 min on 8 cores against the 75 of design review DR-6 (benches on a
+  stand-in extraction, docs/blocks/stages.md); the power bench took 252 s against 131 s with the
+  array alone (`signoff sim signoff/hacstep.toml power --corner tt`, 09:15 and 09:22 UTC).
+- Cause: the flat extraction has every finger as its own transistor (743 MOS against about 400 in
+  the schematic stage; the OTA's 33 devices become about 250) and 5,021 coupling capacitors; the
+  time points grew only 4 % (6,580 to 6,868), each point costs about twice as much.
+- Tried: the KLU solver (`.options klu`): 397 s, slower. Lumping couplings under 0.1 fF, merging
+  fingers, a 20 ns step limit, 20 AC points a decade: 0-7 % each (docs/blocks/stages.md), and
+  each but the step limit changes what is simulated.
+- Fix (partial): the decks and the benches settle, trim, loops and noise run the extracted stage 3;
+  the boundary bench (40 runs) runs the drawn array alone with the rest of stage 3 from its
+  schematic (signoff/pending, stage3-boundary).
+
 ## Still open (each in signoff/pending)
-- The stage-3 OTA is not drawn, so stage 3 is not a drawn leaf yet: base_gain and settling run on
-  the extracted array with the rest of stage 3 as a schematic.
+- The boundary bench does not run the whole extracted stage 3 yet (run time, above).
 - The error model, the decoder's flow and the datasheet (issue 7).
