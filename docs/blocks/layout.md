@@ -281,9 +281,10 @@ then. Stage 2's load from the routes (up to about 0.4 pF a side more with every 
 on this bench: it needs a whole-PGA deck with this extraction as stage 3.
 
 ## Not done yet
-- **Sign-off run**: `signoff run signoff/stage3.toml` not run (the bench ran at tt, ss_cold and
-  ff_hot through `signoff sim`). The row reads "met on the schematic" because the bench's
-  hacstep_bias has no layout (it is the bench's, not the stage's).
+- **The stage-3 bench's row**: `signoff run signoff/stage3.toml` (2026-12-23 08:54-08:58 UTC): drc,
+  lvs, pex and lock pass, hacstep_stage3.area_um2 = 37,861; the row stage3_trim_lsb stays open
+  because the bench runs the bias generator beside the stage, which is not drawn (kind analog judges
+  a row on the layout of every cell its bench runs; signoff/pending).
 - **The OTA bench** (benches/ota.sp) probes devices by name (@n.xo.xmt...), which the extraction
   renumbers: it ran on the extracted OTA only as a copy without those two probes
   (build/ota/ota_noprobe.sp, build/ota/ota_bench.toml).
@@ -293,40 +294,14 @@ on this bench: it needs a whole-PGA deck with this extraction as stage 3.
 - The third cut's couplings that the second cut did not have: cmfb to the cmfb-side refresh plates
   (15 fF each, their Metal4 lines side by side up to the caps), outp / outn to their channel
   neighbours vdd / vss (32 / 48 fF in the whole stage); cmfb sees outn by 2.4 fF more than outp.
-- The bottom-plate routes' load on stage 2 is not yet simulated; neighbouring Metal5 lines
+- The bottom-plate routes' load on stage 2 is now in every bench that runs the whole extracted
+  stage (docs/blocks/stages.md); neighbouring Metal5 lines
   (0.42 um pitch, up to 130 um long) couple plates of one side by up to 34 fF (t5n-t6n).
 - Couplings worth a second pass (array): sp-sn 16 fF; each Ct bit's own parasitic (about 13 % of a
   Ct); inner nets of the n-side bit-0 quad see sp (0.4 fF each).
 
-## Landing the hand-written stage 3 (one step, by the lead)
-The hand-written stage (`hacstep_grp` a group, `hacstep_array3` for every capacitor, no ideal
-element) waits in build/layout/dev/hacstep_stage3.sp, because the whole-PGA decks still include
-cells/hacstep_trim.sp and have no DC path for the series caps' inner nets. In one step:
-1. `cp build/layout/dev/hacstep_stage3.sp cells/` and remove cells/hacstep_trim.sp (nothing of it
-   is left outside the array: its drivers and switches are the five trim `hacstep_grp`).
-2. benches/pga.inc and benches/pgadeck.py (`static_pga`) include cells/hacstep_array3.sp where they
-   include cells/hacstep_trim.sp now.
-3. signoff/hacstep.toml: `[spice] options = "method=gear reltol=1e-4 rshunt=1e12"` (the one global
-   shunt of DR-9), the command benches' `cell` lists gain "hacstep_array3", and the leaf entry
-   ```
-   [[cell]]
-   name = "hacstep_array3"
-   schematic = "cells/hacstep_array3.sp"
-   layout = "build/layout/stage3.gds"
-   parasitics = "c"
-   ```
-   (the GDS is built, not committed: `make layout CORE=stage3` before a sign-off run). Once the
-   whole stage is drawn (OTA and CMFB too), this entry gives way to hacstep_stage3 with layout
-   build/layout/stage3_core.gds, top cell hacstep_stage3.
-Tried on copies in build/layout/ (2026-12-23, tt): the power bench with steps 1-3 ran the whole PGA
-with the extracted array, 1.791 mW, no failed operating point (`signoff sim
-build/layout/dev/hacstep_dev.toml power --corner tt`).
-
-Nets that benches reach: with the array as the listed leaf, the stage's own nets keep their
-schematic names (v(xdut.xs3.sp), v(xdut.xs3.sn), v(xdut.xs3.cmfb)) and the series caps' inner
-nets are v(xdut.xs3.xarr.cqp1) ... (cqp1-3, cqn1-3, qa1-3, qb1-3, pa1, pb1), labelled in the
-layout's top cell. With hacstep_stage3 itself the drawn leaf (signoff/stage3.toml, fourth cut), its
-flat extraction names them xarr_cqp1 and so on (v(xdut.xarr_cqp1) on benches/stage3.sp, which
-reaches none of them; the OTA's inner nets are xota_o1a, xota_fa ...); sp, sn, cmfb, outp and outn
-keep their names (labelled in the top cell). benches/stage3.sp stops if its .ic node xdut.cmfb is
-missing.
+## Landed
+The hand-written stage, the array as one cell and the global shunt landed on main on 2026-12-23
+(commits ee453f2 to 0a25609); the whole stage became the listed drawn leaf of signoff/hacstep.toml
+with the OTA drawn (commits 96ee48f, 40c49af, d3101ce). The array alone stays drawn and listed too:
+the boundary bench runs it with the rest of stage 3 from its schematic (run time; docs/blocks/stages.md).

@@ -59,10 +59,10 @@ they have no DC path of their own (the cmim model has none): every deck gives on
 global shunt, `rshunt=1e12` in signoff/hacstep.toml's [spice] options (design review DR-9).
 
 Wire loads: stages 1 and 2 are not drawn and keep explicit estimates under `* estimate` lines.
-Stage 3 carries none: its array is simulated from its C-only extraction, and the rest of stage 3
-(still a schematic in the benches, since its OTA is not drawn) has no wire load yet. Once the OTA
-is drawn, the whole stage is one listed drawn leaf and every whole-circuit bench simulates its
-flat extraction (below, "Benches on the extracted stage 3").
+Stage 3 carries none: it is drawn whole (docs/blocks/layout.md), hacstep_stage3 is a listed drawn
+leaf, and the decks and the settle, trim, loops and noise benches simulate its flat C-only
+extraction; the boundary bench simulates the drawn array's extraction with the rest of stage 3
+from its schematic (below, "Benches on the extracted stage 3").
 
 ## Switches and drivers
 Ron at ss, −20 C, 1.08 V, W = 1 µm, 10 mV across (first cut, `make tables`): the TG (NMOS L 0.5 µm,
@@ -135,7 +135,7 @@ configurations (array only, or the whole stage):
   netlist is included as it is. On a flat stage the noise bench's shares are the input pair's and
   the rest of the OTA's only (no instance names).
 
-Tried (bench helper, 2026-12-23, build/x/ of the bench worktree) on a stand-in: the drawn part
+Tried (2026-12-23, build/x/ of a separate worktree) on a stand-in: the drawn part
 (everything but the OTA) extracted against the hand-written stage without its xota line
 (`signoff extract build/x/part.toml --out build/x/lvs --to build/x/extracted`: matched, 499 MOS,
 791 cmim, 3683 coupling caps), with the OTA instance line put back
@@ -195,10 +195,26 @@ simulated: the settling reference stretched only over the cycles that carry its 
 40 % of the stretched run), typ on pgadeck's schedule (no flush cycle where only stage 3 changes,
 147 cycles a region in place of 195); with these and the boundary at reltol 1e-2 (once its start-up
 holds there) the estimate is
-about 85 min, still over the budget (signoff/pending, stage3-layout).
+about 85 min, still over the budget (signoff/pending, stage3-boundary).
+
+On the whole drawn stage (its OTA drawn too; `signoff sim signoff/hacstep.toml BENCH --corner tt
+-j 1`, commit d3101ce's configuration, 2026-12-23, three or four runs side by side):
+
+| bench: figure | whole stage 3 extracted | run time |
+|---|---|---|
+| noise: input_uv (ota2_uv, ota3_uv, ktc3_uv), 85 C | 122.65 (55.69, 29.11, 29.90) | 09:38-09:43 UTC |
+| loops: ota_pm_deg, cmfb_pm_deg | 80.56 .. 86.97, 74.18 .. 80.46 (all twelve read) | 09:38-10:03 UTC |
+| settle: error_pct, memory_pct, hold_ns | 0.01251 %, 0.0015 %, 1.08 ns | 09:38-09:50 UTC |
+| power: supply_mw | 2.831 (252 s; 131 s with the array alone, 4 % more time points) | 09:15-09:19 UTC |
+| boundary: dnl_step, 2 mismatch samples | -0.0896 .. 0.0175 (11.4 and 9.0 min a sample, against 5.3-6.3 min with the array alone) | 09:40-10:00 UTC |
+
+The flat extraction has 743 MOS (every finger its own device; the OTA's 33 become about 250),
+793 cmim and 5,021 coupling capacitors. The KLU solver (`.options klu`) made the power bench slower
+(397 s). So the boundary bench, 40 runs a sign-off, stays on the drawn array alone, and the whole
+stage runs in every other whole-circuit bench (signoff/hacstep.toml).
 
 ## Open
-- The rest of stage 3 (switches, drivers, CMFB) is drawn but not yet in the benches: its OTA is not
-  drawn, so the whole stage is not a listed drawn leaf (signoff/pending, stage3-layout). The benches
-  are ready for it (above); the extraction slows them past the run-time budget (DR-6).
+- The boundary bench runs the drawn array alone with the rest of stage 3 from its schematic: with
+  the whole stage extracted the run would pass the 75 minutes of DR-6 (signoff/pending,
+  stage3-boundary).
 - Charge injection per code is cancelled by the ± method and not measured on its own.
