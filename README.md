@@ -46,44 +46,58 @@ generator are not drawn. The error model, the decoder's flow and the datasheet a
 
 ## Results
 
-Two runs of the sign-off's own benches on the schematic (no layout yet), 2026-12-22, on this
-machine (8 cores):
-- run A: `signoff sim signoff/hacstep.toml settle loops noise power ota typ -j 8` at commit 365a1a4,
-  23:04-23:31 UTC, every row at its own corners and samples;
-- run C: CI, `bash .ci/run` (make test: `signoff run signoff/hacstep.toml`, 8 cores) on a clean clone
-  of commit 7d7d5c9, 23:34 to 00:31 UTC: verdict SIGNOFF OPEN, every miss on the pending list; its
-  settling, noise, loop, power, typ and OTA figures equal run A's to the printed digit.
+CI: `bash .ci/run` (make test: the decoder's bench, `signoff run signoff/stage3.toml`, then
+`signoff run signoff/hacstep.toml`) on a clean clone of commit d3101ce with an empty HOME,
+2026-12-23 10:03-11:18 UTC, 8 cores: SIGNOFF OPEN for both, every miss on signoff/pending (the
+error model's two rows and stage 3's own trim row), the fault cut_tail caught (the settling row
+fails with it). Commits after d3101ce change documents only. Ranges are over the row's values and
+mismatch samples at each corner (table written by `python3 scripts/results.py` from the run's
+spec/values.csv, then the last column added). "Whole stage extracted": the bench ran stage 3's flat
+C-only extraction (the drawn hacstep_stage3, OTA included), stages 1 and 2 and the bias generator
+from their schematics.
 
-Ranges are over the row's values and mismatch samples at that corner.
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | stage 3 in the run |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| base_gain | trim.base_error_pct | >= -0.5 <= 0.5 % | 0.045 .. 0.061 | 0.047 .. 0.098 | 0.022 .. 0.066 | 0.04 .. 0.045 | 0.032 .. 0.04 | whole stage extracted |
+| boundary_dnl | boundary.dnl_step | >= -0.5 <= 0.5 step | -0.09666 .. 0.02437 | -0.09096 .. 0.01781 | -0.09053 .. 0.01817 | -0.1018 .. 0.04539 | -0.103 .. 0.03698 | array extracted, rest schematic |
+| model_dnl | model.dnl_step | >= -0.5 <= 0.5 step | **not built (issue 7)** |  |  |  |  |  |
+| model_match | model.code255_error_pct | >= -0.2 <= 0.2 % | **not built (issue 7)** |  |  |  |  |  |
+| settling | settle.error_pct | <= 0.05 % | 0.01251 | 0.02911 | 0.02992 | 0.0044 | 0.00841 | whole stage extracted |
+| noise | noise.input_uv | <= 150 uV | 122.7 | 120.6 | 120.6 | 128.1 | 128.1 | whole stage extracted |
+| ota_pm | loops.ota_pm_deg | >= 60 deg | 80.56 .. 86.97 | 88.57 .. 95.54 | 83.71 .. 89.35 | 77.02 .. 83.91 | 73.36 .. 81.03 | whole stage extracted |
+| cmfb_pm | loops.cmfb_pm_deg | >= 45 deg | 74.18 .. 80.46 | 81.25 .. 86.19 | 77.72 .. 82.64 | 70.57 .. 77.94 | 69.85 .. 77.16 | whole stage extracted |
+| power | power.supply_mw | <= 3.6 mW | 2.831 | (tt only) | (tt only) | (tt only) | (tt only) | whole stage extracted |
+| typ | typ.gain_error_pct | >= -1 <= 1 % | -0.1463 .. -0.0383 | (tt only) | (tt only) | (tt only) | (tt only) | whole stage extracted |
+| ota_a0 | ota.a0_db | >= 75 dB | 93.17 | 88.44 | 85.13 | 96.98 | 93.4 | OTA cell alone (schematic) |
+| ota_tail | ota.tail_margin_mv | >= 50 mV | 311 | 163.8 | 176.9 | 453 | 468.3 | OTA cell alone (schematic) |
+| ota_swing | ota.swing_v | >= 1.2 V | 1.8 | 1.4 | 1.4 | 1.8 | 1.8 | OTA cell alone (schematic) |
+| adc_hold | settle.hold_ns | >= 0.5 ns | 1.08 | 1.11 | 1.11 | 1.05 | 1.05 | whole stage extracted |
+| memory | settle.memory_pct | <= 0.02 % | 0.0015 | 0.0037 | 0.0025 | 0.0017 | 0.0016 | whole stage extracted |
+| ota_i2 | ota.i2_ua | >= 70 <= 130 uA | 90.56 .. 97.49 | 90.31 .. 97.48 | 88.21 .. 94.44 | 93.52 .. 101.2 | 91.24 .. 97.82 | OTA cell alone (schematic) |
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
-|---|---|---|---|---|---|---|---|
-| base_gain, trim.base_error_pct (%) | -0.5 .. 0.5 | 0.051 .. 0.056 (t = 15) | 0.070 .. 0.077 (t = 15) | 0.056 .. 0.062 (t = 15) | 0.047 .. 0.054 (t = 15) | 0.034 .. 0.044 (t = 15) | C |
-| boundary_dnl, boundary.dnl_step (8 mismatch samples) | -0.5 .. 0.5 | -0.041 .. 0.043 | -0.036 .. 0.033 | -0.035 .. 0.036 | -0.145 .. 0.117 | -0.106 .. 0.052 | C |
-| model_dnl, model_match | | not built | | | | | |
-| settling, settle.error_pct (%) | <= 0.05 | 0.029 | 0.0072 | 0.0135 | 0.046 | **0.060** | A |
-| noise, noise.input_uv (uV, 85 C) | <= 150 | **169.4** | **178.0** | **178.0** | **187.1** | **187.1** | A |
-| ota_pm, loops.ota_pm_deg (deg) | >= 60 | 65.2 .. 84.1 | 77.4 .. 94.2 | 71.4 .. 87.9 | **0 .. 74.9** | 60.1 .. 70.7 | A |
-| cmfb_pm, loops.cmfb_pm_deg (deg) | >= 45 | 59.8 .. 68.8 | 66.2 .. 73.2 | 60.6 .. 90.4 | 56.7 .. 80.9 | 55.9 .. 59.7 | A |
-| power, power.supply_mw (mW) | <= 3.6 | 1.785 | | | | | A |
-| typ, typ.gain_error_pct (%), project's | -1 .. 1 | -0.096 .. -0.079 (4 regions, 64 codes each) | | | | | A |
-| adc_hold, settle.hold_ns (ns), project's | >= 0.5 | 1.06 | 1.08 | 1.08 | 1.03 | 1.03 | A |
-| ota_a0, ota.a0_db (dB), project's | >= 75 | 90.8 | **no value** | 86.0 | 93.8 | 91.5 | A |
-| ota_tail, ota.tail_margin_mv (mV), project's | >= 50 | 312 | **no value** | 178 | 453 | 470 | A |
-| ota_swing, ota.swing_v (V), project's | >= 1.2 | 1.6 | **no value** | 1.2 | 1.6 | 1.4 | A |
-| ota_i2, ota.i2_ua (uA, 8 mismatch samples), project's | 70 .. 130 | 92.2 .. 101.3 | **4 of 8 no value** | 89.5 .. 96.9 | 95.3 .. 106.4 | **1 of 8 no value** | A |
+Stage 3 alone (signoff/stage3.toml, same CI run): drc, lvs, pex pass; hacstep_stage3.area_um2 =
+37,861 (at most 40,000); stage3_trim_lsb 0.1296-0.1315 % on the whole extraction (`signoff sim
+signoff/stage3.toml stage3`, tt / ss_cold / ff_hot, 08:38-08:52 UTC), pending because its bench
+runs the undrawn bias generator. The noise terms at tt (85 C, input-referred, whole stage 3
+extracted, `signoff sim signoff/hacstep.toml noise --corner tt`, 09:38 UTC): kT/C 65.0, 47.1 and
+29.9 uV for stages 1 to 3, OTA 61.3, 55.7 and 29.1 uV.
 
-Bold: unmet or not measured; each stands in signoff/pending with its reason. The noise terms at tt
-(85 C, input-referred): kT/C 79.4, 46.5 and 30.0 uV for stages 1 to 3, OTA 113.8, 72.0 and 34.7 uV,
-against the plan's 82, 58 (stage 2 together), 35 (stage 3 together) and 70 uV (stage-1 OTA).
-In run A the OTA at its worst load (stage 2 at code 511) gave, at tt: GBW 90.8 MHz, PM 71.2 deg,
-CMFB margin 59.5 deg, output CM -1.3 mV from vcm, 572 uW.
+Wall time (design review DR-6), from the CI's logs by scripts/walltime.py: the whole CI run 4479 s
+(74.7 min; the budget with stage 3 extracted is 75), the stage-3 sign-off 257 s, the whole PGA's
+spec check 3762 s and its fault check 464 s. Per bench: boundary 40 runs, 193.0 min in all, the
+longest sample 5.3 min (the drawn array alone: with the whole stage a sample took 9.0-11.4 min,
+signoff/pending); typ 4 runs, 71.2 min, longest 18.1 min; loops 5 runs, 62.3 min, longest 20.4 min;
+trim 49.1 min; settle 41.7 min and 36.6 min more under the fault; noise 25.2 min; OTA 45 runs,
+8.8 min; power 4.7 min; stage 3's bench 3 runs, 11.6 min.
 
-Wall time (design review DR-6), from run C's logs by scripts/walltime.py: the whole CI run 3386 s
-(56.4 min) on 8 cores, the sign-off's spec check 3118 s and its fault check 263 s. Per bench: boundary
-40 runs, 186 min in all, the longest sample 5.6 min (32 codes, 74 cycles; the plan's budget is 6 min);
-loops 5 runs, 82 min, longest 20.7 min; typ 4 runs, 43 min, longest 11.8 min; noise 25 min;
-settle 24 min and 21 min more under the fault; trim 21 min; OTA 45 runs, 14 min; power 2.3 min.
+Outside CI (scripts/ramp.py's summary; commit 94294b6, where stage 3 ran as its extracted array with
+the rest from its schematic; gain error before trim over region 3's codes, and the step DNL over
+two steps):
+- `make corners REGIONS=3 J=2` (2026-12-23 08:18-08:48 UTC): tt -0.172 .. -0.083 %, DNL -0.029 ..
+  +0.006; ss_cold -0.200 .. -0.114 %, -0.031 .. +0.007; ss_hot -0.211 .. -0.129 %, -0.030 .. +0.005;
+  ff_cold -0.166 .. -0.069 %, -0.031 .. +0.011; ff_hot -0.178 .. -0.080 %, -0.032 .. +0.007.
+- `make mc SEED=7 SAMPLES=4 REGIONS=3 J=2` (tt, samples 70001-70004, 08:52-09:23 UTC): gain error
+  -0.259 .. -0.074 %, DNL -0.035 .. +0.018.
 
 ## Use
 

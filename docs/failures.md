@@ -156,9 +156,9 @@ command, corner and date; runs in build/ are not committed.
   (`signoff sim signoff/hacstep.toml noise --corner tt`, 2026-12-23 05:24 UTC), 131.0 uV at ff
   (docs/blocks/ota.md); the CI of 07a912d read 130.4 uV at ff_hot. Then Cu1 576 fF (19.55 um):
   123.8 uV at tt and 129.2 uV at ff_hot, settling at ss_cold 0.0317 % (`signoff sim ... noise /
-  settle`, 2026-12-23 07:51-08:01 UTC). The issue's own budget of 120 uV at tt is still missed by
-  4 uV: the stage-2 OTA term (58.4 uV against 50) would need that OTA at about 1.4 times its
-  current, and the power at tt (2.824 mW) leaves 0.18 mW under the issue's 3.0 mW.
+  settle`, 2026-12-23 07:51-08:01 UTC); with stage 3 extracted the CI of d3101ce read 122.7 uV at
+  tt and 128.1 uV at ff. The issue's own budget of 120 uV at tt is still missed by 2.7 uV: the stage-2 OTA term (58.4 uV against 50) would need that OTA at about 1.4 times its
+  current, and the power at tt (2.831 mW, CI) leaves 0.17 mW under the issue's 3.0 mW.
 
 ## The OTA bench's operating point at ss_cold
 - What failed: under the sign-off the OTA bench's operating point failed at ss_cold ("Transient op
@@ -251,7 +251,7 @@ command, corner and date; runs in build/ are not committed.
   each but the step limit changes what is simulated.
 - Fix (partial): the decks and the benches settle, trim, loops and noise run the extracted stage 3;
   the boundary bench (40 runs) runs the drawn array alone with the rest of stage 3 from its
-  schematic (signoff/pending, stage3-boundary).
+  schematic (signoff/pending, stage3-boundary). The CI of d3101ce so took 4479 s (74.7 min).
 
 ## Still open (each in signoff/pending)
 - The boundary bench does not run the whole extracted stage 3 yet (run time, above).
