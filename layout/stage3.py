@@ -389,28 +389,20 @@ def switch_cell(name, devs, nets, ports, shared=(), wn=None, wp=None, stack=Fals
         o = "p" if r == "n" else "n"
         st, gt, _ = geom(d, x)
         fl = []
-        for (sx, sn) in st:
-            for (ox, on) in placed[o][0]:
-                if abs(sx - ox) >= (0.45 if sn == on else 0.40):
-                    continue
-                if sn == on:
-                    if abs(sx - ox) > 1e-6:
-                        fl.append(("M1", sx, ox, ty[sn]))
-                    continue
-                nlo, phi = (sn, on) if r == "n" else (on, sn)
-                if ty[phi] - ty[nlo] < 0.47 + 1e-6:
-                    return None
-        for (gx, gn) in gt:
-            for (ox, on) in placed[o][1]:
-                if abs(gx - ox) >= (0.45 if gn == on else 0.42):
-                    continue
-                if gn == on:
-                    if abs(gx - ox) > 1e-6:
-                        fl.append(("M3", gx, ox, ty[gn]))
-                    continue
-                nlo, phi = (gn, on) if r == "n" else (on, gn)
-                if ty[phi] - ty[nlo] < 0.50 + 1e-6:
-                    return None
+        # strips (Metal1 drops, apart 0.40 unless joined) then gate pads (Metal3, 0.42): a same-net
+        # neighbour is joined at its track; another net must leave its track 0.47 / 0.50 below
+        for k, pts, apart, lay, need in ((0, st, 0.40, "M1", 0.47), (1, gt, 0.42, "M3", 0.50)):
+            for (x, n) in pts:
+                for (ox, on) in placed[o][k]:
+                    if abs(x - ox) >= (0.45 if n == on else apart):
+                        continue
+                    if n == on:
+                        if abs(x - ox) > 1e-6:
+                            fl.append((lay, x, ox, ty[n]))
+                        continue
+                    nlo, phi = (n, on) if r == "n" else (on, n)
+                    if ty[phi] - ty[nlo] < need + 1e-6:
+                        return None
         return fl
 
     cur = {"n": 0.4, "p": 0.4}
