@@ -50,7 +50,7 @@ CI: `bash .ci/run` (make test: the decoder's bench, `signoff run signoff/stage3.
 `signoff run signoff/hacstep.toml`) on a clean clone of commit d3101ce with an empty HOME,
 2026-12-23 10:03-11:18 UTC, 8 cores: SIGNOFF OPEN for both, every miss on signoff/pending (the
 error model's two rows and stage 3's own trim row), the fault cut_tail caught (the settling row
-fails with it). Commits after d3101ce change documents only, but for one rewrite of a loop in layout/stage3.py whose drawn stage XORs to 0 shapes against d3101ce's (KLayout, 2026-12-23). Ranges are over the row's values and
+fails with it). Commits after d3101ce change documents only, but for one rewrite of a loop in layout/stage3.py whose drawn stage XORs to 0 shapes against d3101ce's (KLayout, 2026-12-23), and the fault cut_tail's layout hunk moved to its exact line after it (the same change; `patch -p1 --dry-run` applies it cleanly); CI was not rerun after them. Ranges are over the row's values and
 mismatch samples at each corner (table written by `python3 scripts/results.py` from the run's
 spec/values.csv, then the last column added). "Whole stage extracted": the bench ran stage 3's flat
 C-only extraction (the drawn hacstep_stage3, OTA included), stages 1 and 2 and the bias generator
