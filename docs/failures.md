@@ -253,6 +253,15 @@ command, corner and date; runs in build/ are not committed.
   the boundary bench (40 runs) runs the drawn array alone with the rest of stage 3 from its
   schematic (signoff/pending, stage3-boundary). The CI of d3101ce so took 4479 s (74.7 min).
 
+## Input edges after 10 us were steps (found 2026-12-23; fixed on branch issue6-boundary only)
+- What failed: ngspice warned "voltage source vid has non-increasing PWL time points" in the
+  boundary deck (tt, 2026-12-23, 14:47 UTC).
+- Cause: benches/pgadeck.py writes PWL times with four digits, so from 10 us on a 0.2 ns
+  transition's two points have one time: the input and the decoder's inputs step there in zero
+  time (the boundary, trim and typ-ramp decks past 10 us).
+- Fix: on branch issue6-boundary, times in ns to 0.1 ps; not on main yet, since that branch is not
+  merged (its CI did not pass: the boundary bench, signoff/pending stage3-boundary).
+
 ## Still open (each in signoff/pending)
 - The boundary bench does not run the whole extracted stage 3 yet (run time, above).
 - The error model, the decoder's flow and the datasheet (issue 7).
