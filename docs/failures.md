@@ -258,7 +258,7 @@ command, corner and date; runs in build/ are not committed.
   boundary deck (tt, 2026-12-23, 14:47 UTC).
 - Cause: benches/pgadeck.py writes PWL times with four digits, so from 10 us on a 0.2 ns
   transition's two points have one time: the input and the decoder's inputs step there in zero
-  time (the boundary, trim and typ-ramp decks past 10 us).
+  time (on main, the boundary deck, 15 us; the trim decks end before 10 us).
 - Fix: on branch issue6-boundary, times in ns to 0.1 ps; not on main yet, since that branch is not
   merged (its CI did not pass: the boundary bench, signoff/pending stage3-boundary).
 
