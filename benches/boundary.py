@@ -23,7 +23,21 @@ def main():
     # same deck at 1e-3 and 3e-3, hand runs of 2026-12-22); it keeps the 40 samples of this row
     # within the sign-off's time.
     stimulus, _ = pgadeck.code_ramp(codes, 16, reltol=3e-3)
-    out = pgadeck.simulate("boundary", "* boundary\n" + pgadeck.header() + pgadeck.pga() + stimulus)
+    deck = pgadeck.pga() + stimulus
+    # The whole extracted stage 3 with its parallel fingers joined (pgadeck.join_fingers: 743 MOS
+    # fingers as 473 devices), which keeps the 40 samples of this row within design review DR-6's
+    # run time. Under a few mismatch draws at ss_cold the joined deck stopped with "Timestep too
+    # small" at node iref (CI of 2026-12-23, docs/failures.md), where the fingers as extracted ran
+    # through: such a sample is run again on the extraction as it is, and says so.
+    try:
+        out = pgadeck.simulate("boundary", "* boundary\n" + pgadeck.header(fingers_joined=True) + deck)
+        print("stage 3: the extraction with its parallel fingers joined")
+    except RuntimeError as why:
+        if "Timestep too small" not in str(why):
+            raise
+        print(f"stage 3: the run with joined fingers stopped ({why}); run again on the extraction as it is")
+        out = pgadeck.simulate("boundary_asdrawn", "* boundary\n" + pgadeck.header() + deck)
+        print("stage 3: the extraction as it is")
     ratios = pgadeck.values(out, "gain_ratio")
     if len(ratios) != len(codes):
         raise RuntimeError(f"{len(ratios)} gains for {len(codes)} codes")

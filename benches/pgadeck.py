@@ -72,15 +72,85 @@ def flat(path):
     return INCLUDE.sub(inline, text)
 
 
-def header(temp=None, vdd=None):
-    """The corner's models and conditions; temp and vdd override the corner's (the last one wins)."""
+def header(temp=None, vdd=None, fingers_joined=False):
+    """The corner's models and conditions; temp and vdd override the corner's (the last one wins).
+
+    fingers_joined: the listed cells from join_fingers()'s copy of the netlist (the run folder's
+    cells_joined.spice) in place of $SIGNOFF_NETLIST itself."""
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     if temp is not None:
         lines.append(f".temp {temp}")
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
-    lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
+    lines.append(f'.include "{join_fingers() if fingers_joined else os.environ["SIGNOFF_NETLIST"]}"')
     return "\n".join(lines) + "\n"
+
+
+JOINED_PARAMS = {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}
+
+
+def join_fingers(cell="hacstep_stage3"):
+    """The tool's netlist with the flat extraction's parallel fingers in `cell` joined; returns the
+    path of the copy it writes in the run folder (cells_joined.spice).
+
+    The extraction writes each finger of a drawn transistor as its own device (stage 3: 743 MOS,
+    the OTA's 33 devices alone about 250), and most of a transient's time goes into evaluating
+    them. Fingers of one model, finger width and length, on one gate, bulk and pair of
+    source/drain nets (either way round) become one device with ng fingers and their total width,
+    as the kit's model takes a multi-finger device; each net's junction area and perimeter is the
+    sum of what the fingers put on it (the model takes given areas as they are). Its mismatch is
+    one draw over the total area, the same spread as the fingers' own draws averaged. Parasitic
+    capacitors and every other element are left as they are. A MOS line with a parameter other
+    than w, l, ad, as, pd, ps and pre_layout fails, by name: it could not be joined faithfully.
+    """
+    path = run_dir() / "cells_joined.spice"
+    if path.exists():
+        return path
+    text = netlist()
+    blocks = subckts(text).get(cell)
+    if not blocks or not _same(blocks):
+        raise RuntimeError(f"join_fingers: subcircuit {cell} is not once in $SIGNOFF_NETLIST")
+    lines, groups = [], {}
+    for line in blocks[0].split("\n"):
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xXmM" or not MOS.match(words[5]):
+            lines.append(line)
+            continue
+        d, g, src, b, model = words[1:6]
+        params = dict(w.split("=", 1) for w in words[6:])
+        if set(params) - JOINED_PARAMS or not {"w", "l"} <= set(params):
+            raise RuntimeError(f"join_fingers: {words[0]} has parameters {sorted(params)}; only "
+                               f"{sorted(JOINED_PARAMS)} can be joined")
+        key = (model.lower(), g, b, params["w"], params["l"], params.get("pre_layout"), frozenset((d, src)))
+        if key not in groups:
+            groups[key] = []
+            lines.append(key)
+        groups[key].append((words[0], d, src, params))
+    out, before, after = [], 0, 0
+    for line in lines:
+        if isinstance(line, str):
+            out.append(line)
+            continue
+        fingers = groups[line]
+        name, d, src, _ = fingers[0]
+        before += len(fingers)
+        after += 1
+        side = {"d": 0.0, "s": 0.0, "pd": 0.0, "ps": 0.0}
+        for _, fd, _, params in fingers:
+            same = fd == d
+            side["d"] += _num(params.get("ad" if same else "as", "0"))
+            side["s"] += _num(params.get("as" if same else "ad", "0"))
+            side["pd"] += _num(params.get("pd" if same else "ps", "0"))
+            side["ps"] += _num(params.get("ps" if same else "pd", "0"))
+        first = fingers[0][3]
+        width = sum(_num(params["w"]) for *_, params in fingers)
+        extra = f" pre_layout={first['pre_layout']}" if "pre_layout" in first else ""
+        out.append(f"{name} {d} {line[1]} {src} {line[2]} {line[0]} w={width:.6g} l={first['l']} ng={len(fingers)} "
+                   f"ad={side['d']:.6g} as={side['s']:.6g} pd={side['pd']:.6g} ps={side['ps']:.6g}{extra}")
+    text = text.replace(blocks[0], "\n".join(out))
+    path.write_text(f"* {cell} with its parallel fingers joined by benches/pgadeck.py (join_fingers): "
+                    f"{before} MOS fingers as {after} devices\n" + text)
+    return path
 
 
 SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*(?:\n|$)")
@@ -151,7 +221,8 @@ def simulate(name, text):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir(), capture_output=True, text=True)
     out = done.stdout + done.stderr
     (run_dir() / f"{name}.log").write_text(out)
-    bad = FAILURE.search(out)
+    # the simulator's own stop first: the failed measures after it are its consequence
+    bad = re.search(r"Timestep too small[^\n]*", out) or FAILURE.search(out)
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {deck}: {bad[0] if bad else 'exit code %d' % done.returncode}")
     return out
@@ -167,12 +238,18 @@ TADC = 196.4e-9    # the ADC instant in a cycle: the middle of p2e's fall
 N0 = 3             # power-up cycles before the first code
 
 
+def _t(seconds):
+    """A PWL time in ns to 0.1 ps: four significant digits ('%.4e') made the two points of a 0.2 ns
+    transition one time from 10 us on, and the sources stepped in zero time there."""
+    return f"{seconds * 1e9:.4f}n"
+
+
 def _pwl(levels, edges):
-    """A 0/vdd PWL text: levels[m] holds from edges[m] on, with 0.2 ns transitions."""
+    """A 0/vdd PWL text: levels[m] holds from edges[m] + 0.2 ns on, a 0.2 ns transition from edges[m]."""
     points = [f"0 {{vdd*{levels[0]}}}"]
     for m in range(1, len(levels)):
         if levels[m] != levels[m - 1]:
-            points += [f"{edges[m] - 0.2e-9:.4e} {{vdd*{levels[m - 1]}}}", f"{edges[m]:.4e} {{vdd*{levels[m]}}}"]
+            points += [f"{_t(edges[m])} {{vdd*{levels[m - 1]}}}", f"{_t(edges[m] + 0.2e-9)} {{vdd*{levels[m]}}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -226,10 +303,14 @@ def code_ramp(codes, trim, reltol=1e-3):
     The codes follow schedule(): each code's two samples take +0.4/G and -0.4/G differential
     (G its ideal gain), so the output sits at +/-0.4 V and the gain is a two-level gain with
     offsets cancelled; cycles that carry no code's sample take 0. The decoder's strobe is high at
-    every cycle's p1 edge, and its inputs change 100 ns before. Returns (deck text, stop time); the
+    every cycle's p1 edge, and its inputs and the input change 100 ns before, on p2's rise. Returns (deck text, stop time); the
     deck echoes 'gain_ratio = G/G_ideal' for each code in order.
     """
     timeline, taken = schedule(codes, trim)
+    # Every stimulus edge lies on an edge of the clock, so it adds no time point of its own: the
+    # decoder's inputs and the input move with p2's rise, 100 ns before the cycle (stage 1 is then
+    # amplifying and its inputs are open), and the strobe rises with p2 and falls with p1, so it is
+    # high across every p1 edge, where the decoder loads.
     edges = [k * TPER - 100e-9 for k in range(len(timeline))]
     lines = []
     for b in range(2):
@@ -238,16 +319,15 @@ def code_ramp(codes, trim, reltol=1e-3):
         lines.append(f"vst{b} dstep_{b} 0 " + _pwl([(c >> b) & 1 for c in timeline], edges))
     for b in range(5):
         lines.append(f"vtr{b} dtrim_{b} 0 {{vdd*{(trim >> b) & 1}}}")
-    lines.append(f"vstb dstrobe 0 pulse(0 {{vdd}} {TPER - 50e-9:.4e} 0.2n 0.2n 100n {TPER:.4e})")
+    lines.append("vstb dstrobe 0 pulse(0 {vdd} 100n 0.2n 0.2n 197.1n 200n)")
     level = [0.0] * len(timeline)
     for code, cycles in taken:
         ideal = (1, 1.5, 2, 3)[code // 128] * (1 + (code % 128) / 64)
         level[cycles[0]], level[cycles[1]] = 0.4 / ideal, -0.4 / ideal
     points, last = ["0 0"], 0.0
     for k, new in enumerate(level):
-        t = k * TPER - 50e-9
         if new != last and k > 0:
-            points += [f"{t - 0.2e-9:.4e} {last:.6e}", f"{t:.4e} {new:.6e}"]
+            points += [f"{_t(edges[k])} {last:.6e}", f"{_t(edges[k] + 0.2e-9)} {new:.6e}"]
         elif new != last:
             points = [f"0 {new:.6e}"]
         last = new

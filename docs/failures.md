@@ -253,14 +253,15 @@ command, corner and date; runs in build/ are not committed.
   the boundary bench (40 runs) runs the drawn array alone with the rest of stage 3 from its
   schematic (signoff/pending, stage3-boundary). The CI of d3101ce so took 4479 s (74.7 min).
 
-## Input edges after 10 us were steps (found 2026-12-23; fixed on branch issue6-boundary only)
+## Input edges after 10 us were steps (found 2026-12-23)
 - What failed: ngspice warned "voltage source vid has non-increasing PWL time points" in the
   boundary deck (tt, 2026-12-23, 14:47 UTC).
-- Cause: benches/pgadeck.py writes PWL times with four digits, so from 10 us on a 0.2 ns
-  transition's two points have one time: the input and the decoder's inputs step there in zero
-  time (on main, the boundary deck, 15 us; the trim decks end before 10 us).
-- Fix: on branch issue6-boundary, times in ns to 0.1 ps; not on main yet, since that branch is not
-  merged (its CI did not pass: the boundary bench, signoff/pending stage3-boundary).
+- Cause: benches/pgadeck.py wrote PWL times with four significant digits, so from 10 us on a 0.2 ns
+  transition's two points had one time: the input and the decoder's inputs stepped there in zero
+  time (the boundary deck, 15 us; the trim decks end before 10 us).
+- Fix: PWL times in ns to 0.1 ps (pgadeck._t), and every stimulus edge of the code ramp on a clock
+  edge (the input and the decoder's inputs on p2's rise, the strobe from p2's rise to p1's fall),
+  so that it adds no time point of its own.
 
 ## Still open (each in signoff/pending)
 - The boundary bench does not run the whole extracted stage 3 yet (run time, above).
