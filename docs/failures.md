@@ -263,6 +263,20 @@ command, corner and date; runs in build/ are not committed.
   edge (the input and the decoder's inputs on p2's rise, the strobe from p2's rise to p1's fall),
   so that it adds no time point of its own.
 
+## The boundary bench's joined deck stopped at node iref
+- What failed: with stage 3's extraction and its parallel fingers joined, some boundary samples
+  stopped with "Timestep too small ... trouble with node iref": in two CI runs of an earlier
+  attempt (2026-12-23, 18:00 UTC, 7 of 28 samples with trtol 20; ss_cold sample 1 with trtol 7),
+  and ss_cold sample 3 here (`signoff sim signoff/hacstep.toml boundary --corner ss_cold --samples
+  3`, 21:45 UTC, at 4.81355 us).
+- Cause: not found. The stop is at one time point and does not move with the iteration limit
+  (`.option itl4=30`: the same stop); the node voltages are smooth up to it. It depends on the
+  draw and the deck: the same sample runs through at reltol 2e-3, with 1 pF on iref, or with the
+  fingers as extracted (hand runs to 4.82 us, build/irefdbg, 22:10 UTC; eight ss_cold samples as
+  extracted ran through in the earlier attempt).
+- Fix (a workaround of the simulator's stop, not of the circuit): a sample whose joined run stops
+  so runs again at reltol 2e-3, then on the fingers as extracted, and prints which run it reports
+  (benches/boundary.py). The time of the stopped run is lost.
+
 ## Still open (each in signoff/pending)
-- The boundary bench does not run the whole extracted stage 3 yet (run time, above).
 - The error model, the decoder's flow and the datasheet (issue 7).

@@ -60,9 +60,9 @@ global shunt, `rshunt=1e12` in signoff/hacstep.toml's [spice] options (design re
 
 Wire loads: stages 1 and 2 are not drawn and keep explicit estimates under `* estimate` lines.
 Stage 3 carries none: it is drawn whole (docs/blocks/layout.md), hacstep_stage3 is a listed drawn
-leaf, and the decks and the settle, trim, loops and noise benches simulate its flat C-only
-extraction; the boundary bench simulates the drawn array's extraction with the rest of stage 3
-from its schematic (below, "Benches on the extracted stage 3").
+leaf, and every whole-circuit bench (the decks typ and power, the settle, trim, loops, noise and
+boundary benches) simulates its flat C-only extraction; the boundary bench joins its parallel
+fingers (below, "Benches on the extracted stage 3").
 
 ## Switches and drivers
 Ron at ss, −20 C, 1.08 V, W = 1 µm, 10 mV across (first cut, `make tables`): the TG (NMOS L 0.5 µm,
@@ -210,11 +210,29 @@ On the whole drawn stage (its OTA drawn too; `signoff sim signoff/hacstep.toml B
 
 The flat extraction has 743 MOS (every finger its own device; the OTA's 33 become about 250),
 793 cmim and 5,021 coupling capacitors. The KLU solver (`.options klu`) made the power bench slower
-(397 s). So the boundary bench, 40 runs a sign-off, stays on the drawn array alone, and the whole
-stage runs in every other whole-circuit bench (signoff/hacstep.toml).
+(397 s). So the boundary bench, 40 runs a sign-off, stayed on the drawn array alone until its
+fingers were joined (next section).
+
+### The boundary bench on the whole extraction
+The boundary bench runs the whole extracted stage 3 with its parallel fingers joined
+(benches/pgadeck.py, join_fingers): fingers of one model, finger width and length, on one gate,
+bulk and pair of source/drain nets become one device with ng fingers and their total width, each
+net's junction area and perimeter the sum of the fingers' on it (the kit's model takes given areas
+as they are). 743 MOS fingers become 473 devices; parasitic capacitors are untouched. Its mismatch
+is one draw over the total area, the spread of the fingers' own draws averaged.
+Joining, measured earlier on the same extraction (hand runs, tt, 2026-12-23, commit 48caff0's
+circuit, not rerun here): the nominal gain moved +0.0023 %, stage 3's loop margins +1.3 deg
+(OTA) and +1.4 deg (CMFB), and a 12-cycle deck ran in 57.7 s against 78.1 s.
+The stimulus edges of the code ramp lie on clock edges (the input and the decoder's inputs on
+p2's rise, the strobe from p2's rise to p1's fall), so they add no time points.
+Under some mismatch draws the joined deck stops with "Timestep too small" at node iref at one
+time point (ss_cold sample 3, `signoff sim signoff/hacstep.toml boundary --corner ss_cold
+--samples 3`, 2026-12-23 21:45 UTC: at 4.81355 us). Hand runs of that deck up to 4.82 us
+(build/irefdbg, 22:10 UTC): with `.option itl4=30` it stops at the same point; with reltol 2e-3,
+or with 1 pF on iref, it runs through. The circuit's node voltages are smooth up to that point
+(iref 0.474-0.477 V, vbn 0.471-0.477 V, vbnc 0.535-0.542 V over the last 20 ns). The bench runs such
+a sample again at reltol 2e-3, then on the fingers as extracted, and prints which run it reports.
+
 
 ## Open
-- The boundary bench runs the drawn array alone with the rest of stage 3 from its schematic: with
-  the whole stage extracted the run would pass the 75 minutes of DR-6 (signoff/pending,
-  stage3-boundary).
 - Charge injection per code is cancelled by the ± method and not measured on its own.
