@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""loops: OTA and CMFB loop margins of each stage at its lowest and highest feedback factor.
+"""loops: OTA and CMFB loop margins of each stage at its lowest and highest gain.
 
 Specification, Part 2, rows ota_pm and cmfb_pm; design review DR-2. Each stage is held in its
 amplify phase inside the whole PGA (so its load is the next stage sampling it, or the ADC's 1 pF),
@@ -12,6 +12,14 @@ Figures: ota_pm_deg (six values: stage 1, 2, 3 at code 0, then at code 511), ota
 cmfb_pm_deg (six), cmfb_fc_mhz. A margin that can't be read (a loop gain that never falls
 through unity, or a differential loop that is not negative feedback at 10 kHz) prints its reason
 and no figure, and the run exits non-zero: it never prints a margin of 0.
+
+Run time: four decks (codes 0 and 511, p1 or p2 held high), each with 4 `ac` runs a stage that
+amplifies in its phase (2 loops x 2 injections), each after `alterparam` + `reset`, and each `ac`
+solves the operating point again. The probes' sources are 0 at DC, so that point is the same in
+every run of a deck: a deck held in p2 (stages 1 and 3) first runs once for its operating point
+alone (pgadeck.nodesets) and its `ac` runs start from it through .nodeset lines (12-68 Newton
+iterations a run instead of about 3,000 at tt); a deck held in p1 (stage 2) runs without them
+(NODESET). The sweep has PER_DECADE points a decade from START to STOP.
 """
 
 import math
@@ -23,6 +31,18 @@ import numpy as np
 import pgadeck
 
 START, STOP = 1e4, 10e9
+# 10 points a decade read every margin within 0.08 deg of 40 a decade, each at or below it (the
+# CMFB loops 0.06-0.08 deg, the OTA loops 0.01-0.03 deg; tt, `signoff sim ... loops`, 2026-12-23).
+PER_DECADE = 10
+# The phases whose decks start their `ac` runs from .nodeset lines. Held in p2 (stages 1 and 3) an
+# `ac` run then takes 12 Newton iterations at code 0 and 68 at code 511, 1.7-3.1 s, and the eight
+# margins of stages 1 and 3 read as without them to the printed 0.01 deg. Held in p1 (stage 2) the
+# operating point from scratch converges by dynamic gmin stepping (3,055 iterations at code 0, 3,151
+# at code 511; 25-39 s a run), but from the nodesets gmin and source stepping both fail and it falls
+# back to a transient one (7,663 and 6,374 iterations, 51-118 s a run; 6,820 at code 0 with the raw
+# file's full 16 digits), so p1 runs without them. (tt, hand runs of the bench's decks with
+# `rusage`, 40 points a decade, code 511 in p2 at 10; 2026-12-23.)
+NODESET = ("p2",)
 
 
 def probes(k, text):
@@ -105,29 +125,39 @@ def margin(f, t, sign_test=True):
     return min(found)
 
 
+def deck(code, phase, stages):
+    """(circuit, control) text of one code and phase: the whole PGA held in the phase, each stage
+    as its probe copy (probes), and for each stage in `stages` its 2 loops x 2 injections, each an
+    `ac` after `alterparam` + `reset`, written to {loop}{k}_{code}_{run}.txt. The .nodeset lines,
+    when used, go between the two."""
+    params = " ".join(f"lbd_{k}=0 lbc_{k}=0" for k in (1, 2, 3))
+    control = [".control", "set num_threads=1"]
+    for k in stages:
+        pins, _ = pgadeck.ota_map(k)
+        out, outn = pins["outp"], pins["outn"]
+        for loop, nodes, sources in (("d", (f"xdut.xs{k}.lbip_{k}", f"xdut.xs{k}.lbin_{k}"), (f"vlbp_{k}", f"vlbn_{k}")),
+                                     ("c", (pgadeck.stage_net(k, out), pgadeck.stage_net(k, outn)), (f"vlcp_{k}", f"vlcn_{k}"))):
+            for run, (lbv, lbi) in enumerate(((1, 0), (0, 1)), 1):
+                control += [f"alterparam lbd_{k}={int(loop == 'd')}", f"alterparam lbc_{k}={int(loop == 'c')}",
+                            f"alterparam lbv={lbv}", f"alterparam lbi={lbi}", "reset",
+                            f"ac dec {PER_DECADE} {START:g} {STOP:g}",
+                            f"wrdata {loop}{k}_{code}_{run}.txt v({nodes[0]}) i(v.xdut.xs{k}.{sources[0]}) "
+                            f"v({nodes[1]}) i(v.xdut.xs{k}.{sources[1]})"]
+        control += [f"alterparam lbd_{k}=0", f"alterparam lbc_{k}=0"]
+    control.append(".endc")
+    circuit = (f"* loops, code {code}, {phase} held high\n" + pgadeck.header()
+               + pgadeck.static_pga(code, phase, probes) + f".param lbv=1 lbi=0 {params}\n")
+    return circuit, "\n".join(control)
+
+
 def main():
     folder = pgadeck.run_dir()
     results = {}
     for code in (0, 511):
         for phase, stages in pgadeck.AMPLIFYING.items():
-            params = " ".join(f"lbd_{k}=0 lbc_{k}=0" for k in (1, 2, 3))
-            control = [".control", "set num_threads=1"]
-            for k in stages:
-                pins, _ = pgadeck.ota_map(k)
-                out, outn = pins["outp"], pins["outn"]
-                for loop, nodes, sources in (("d", (f"xdut.xs{k}.lbip_{k}", f"xdut.xs{k}.lbin_{k}"), (f"vlbp_{k}", f"vlbn_{k}")),
-                                             ("c", (pgadeck.stage_net(k, out), pgadeck.stage_net(k, outn)), (f"vlcp_{k}", f"vlcn_{k}"))):
-                    for run, (lbv, lbi) in enumerate(((1, 0), (0, 1)), 1):
-                        control += [f"alterparam lbd_{k}={int(loop == 'd')}", f"alterparam lbc_{k}={int(loop == 'c')}",
-                                    f"alterparam lbv={lbv}", f"alterparam lbi={lbi}", "reset",
-                                    f"ac dec 40 {START:g} {STOP:g}",
-                                    f"wrdata {loop}{k}_{code}_{run}.txt v({nodes[0]}) i(v.xdut.xs{k}.{sources[0]}) "
-                                    f"v({nodes[1]}) i(v.xdut.xs{k}.{sources[1]})"]
-                control += [f"alterparam lbd_{k}=0", f"alterparam lbc_{k}=0"]
-            control.append(".endc")
-            deck = (f"* loops, code {code}, {phase} held high\n" + pgadeck.header()
-                    + pgadeck.static_pga(code, phase, probes) + f".param lbv=1 lbi=0 {params}\n" + "\n".join(control))
-            pgadeck.simulate(f"loops_{code}_{phase}", deck)
+            circuit, control = deck(code, phase, stages)
+            sets = pgadeck.nodesets(f"loops_{code}_{phase}", circuit) if phase in NODESET else ""
+            pgadeck.simulate(f"loops_{code}_{phase}", circuit + sets + control)
             for k in stages:
                 for loop in "dc":
                     sign = -1 if loop == "d" else 1

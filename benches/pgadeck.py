@@ -157,6 +157,41 @@ def simulate(name, text):
     return out
 
 
+def nodesets(name, text):
+    """`.nodeset v(node)=value` lines of every node voltage of a deck's operating point.
+
+    For a deck that solves the same operating point several times (an `ac` after each
+    `alterparam` + `reset` that changes only AC sources): with these lines each solve starts from
+    the answer instead of from scratch. The deck text runs once, without its own .control blocks,
+    for `op` alone (one thread, an ascii raw file NAME_op.raw in the run folder); model-internal
+    nodes (names with '#') and branch currents are left out. A failed operating point raises
+    RuntimeError.
+    """
+    raw = run_dir() / f"{name}_op.raw"
+    raw.unlink(missing_ok=True)
+    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?", "", text)
+    body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip())
+    simulate(f"{name}_op", body + "\n.control\nset num_threads=1\nset filetype=ascii\nop\n"
+             f"write {raw.name}\n.endc\n.end\n")
+    if not raw.exists():
+        raise RuntimeError(f"ngspice wrote no raw file for {name} ({raw})")
+    lines = raw.read_text().split("\n")
+    if "Plotname: Operating Point" not in lines:
+        raise RuntimeError(f"ngspice wrote no operating point for {name} ({raw})")
+    start = lines.index("Variables:")
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    names = [lines[start + 1 + n].split() for n in range(count)]
+    numbers = " ".join(lines[lines.index("Values:") + 1:]).split()[1:1 + count]
+    if len(numbers) != count:
+        raise RuntimeError(f"the operating point of {name} has {len(numbers)} values for {count} variables ({raw})")
+    found = []
+    for (_, var, kind), number in zip(names, numbers):
+        node = re.fullmatch(r"v\((.*)\)", var, re.I)
+        if kind == "voltage" and node and "#" not in var:
+            found.append(f".nodeset v({node[1]})={float(number):.10g}")
+    return "\n".join(found) + "\n"
+
+
 def values(text, name):
     """Every number printed as 'name = number', in order."""
     return [float(v) for n, v in VALUE.findall(text) if n.lower() == name.lower()]
