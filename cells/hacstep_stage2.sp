@@ -165,12 +165,6 @@ cwsn sn vss 40f
 
 * ---- output short in ps: 2 um TG = 9.5 kOhm at ss_cold (as in hacstep_stage3.sp) ----
 xsh outp outn psbuf psb vdd vss hacstep_tg w=2u
-* Noise (issue 6, A.1): 0.75 pF across the outputs narrows stage 2's closed-loop bandwidth, and
-* with it the share of its OTA's noise that stage 3 samples; stage 2 still settles in its phase
-* (the settling and loop rows at every corner). Two halves, each plate on each output once, so
-* that the bottom plate's substrate capacitance loads both outputs alike. 15.84 um square: 0.375 pF.
-xccd1 outp outn cap_cmim w=15.84u l=15.84u
-xccd2 outn outp cap_cmim w=15.84u l=15.84u
 * estimate: output routes to stage 3's input switches
 cwop outp vss 30f
 cwon outn vss 30f
