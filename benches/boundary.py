@@ -22,15 +22,14 @@ def main():
     # sixteen DNL values by at most 0.011 step, against the row's 0.5 (tt, mismatch sample 1, the
     # same deck at 1e-3 and 3e-3, hand runs of 2026-12-22); it keeps the 40 samples of this row
     # within the sign-off's time.
+    stimulus, _ = pgadeck.code_ramp(codes, 16, reltol=3e-3)
     # The whole extracted stage 3 with its parallel fingers joined (pgadeck.join_fingers: 743 MOS
     # fingers as 473 devices), which keeps the 40 samples of this row within design review DR-6's
-    # run time. Under a few mismatch draws the joined deck stops with "Timestep too small" at node
-    # iref at one time point, whatever the iteration limit there (docs/failures.md); the same draw
-    # runs through at reltol 2e-3, or on the fingers as extracted. Such a sample is run again so,
-    # in that order, and says which run it reports.
-    tries = [("boundary", 3e-3, True), ("boundary_r2", 2e-3, True), ("boundary_asdrawn", 3e-3, False)]
-    for n, (name, reltol, join) in enumerate(tries):
-        stimulus, _ = pgadeck.code_ramp(codes, 16, reltol=reltol)
+    # run time. A sample whose joined run stops with "Timestep too small" (seen with a 0.75 pF
+    # output cap on stage 2, since removed; docs/failures.md) runs again on the fingers as
+    # extracted, and says which run it reports.
+    tries = [("boundary", True), ("boundary_asdrawn", False)]
+    for n, (name, join) in enumerate(tries):
         try:
             out = pgadeck.simulate(name, "* boundary\n" + pgadeck.header(fingers_joined=join) + pgadeck.pga() + stimulus)
         except RuntimeError as why:
@@ -38,7 +37,7 @@ def main():
                 raise
             print(f"run {name} stopped: {why}")
             continue
-        print(f"run {name}: stage 3 {'with its parallel fingers joined' if join else 'as extracted'}, reltol {reltol:g}")
+        print(f"run {name}: stage 3 {'with its parallel fingers joined' if join else 'as extracted'}")
         break
     ratios = pgadeck.values(out, "gain_ratio")
     if len(ratios) != len(codes):

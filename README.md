@@ -140,8 +140,8 @@ the flat extraction, reaches its nets by name (a missing name fails the bench) a
 by its nets for the loop and noise probes (benches/pgadeck.py; docs/blocks/stages.md). The
 boundary bench (40 samples) runs that extraction with its parallel fingers joined into multi-finger
 devices (743 MOS fingers as 473 devices, pgadeck.join_fingers); a sample whose joined run stops
-with "Timestep too small" runs again at reltol 2e-3, then on the fingers as extracted, and prints
-which run it reports (docs/failures.md).
+with "Timestep too small" runs again on the fingers as extracted, and prints which run it reports
+(docs/failures.md).
 
 ## Documents
 

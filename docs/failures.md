@@ -264,19 +264,35 @@ command, corner and date; runs in build/ are not committed.
   so that it adds no time point of its own.
 
 ## The boundary bench's joined deck stopped at node iref
-- What failed: with stage 3's extraction and its parallel fingers joined, some boundary samples
-  stopped with "Timestep too small ... trouble with node iref": in two CI runs of an earlier
-  attempt (2026-12-23, 18:00 UTC, 7 of 28 samples with trtol 20; ss_cold sample 1 with trtol 7),
-  and ss_cold sample 3 here (`signoff sim signoff/hacstep.toml boundary --corner ss_cold --samples
-  3`, 21:45 UTC, at 4.81355 us).
-- Cause: not found. The stop is at one time point and does not move with the iteration limit
-  (`.option itl4=30`: the same stop); the node voltages are smooth up to it. It depends on the
-  draw and the deck: the same sample runs through at reltol 2e-3, with 1 pF on iref, or with the
-  fingers as extracted (hand runs to 4.82 us, build/irefdbg, 22:10 UTC; eight ss_cold samples as
-  extracted ran through in the earlier attempt).
-- Fix (a workaround of the simulator's stop, not of the circuit): a sample whose joined run stops
-  so runs again at reltol 2e-3, then on the fingers as extracted, and prints which run it reports
-  (benches/boundary.py). The time of the stopped run is lost.
+- What failed: with stage 3's extraction and its parallel fingers joined, boundary samples
+  stopped with "Timestep too small ... trouble with node iref" at ss_cold: in the CI runs of an
+  earlier attempt (2026-12-23, 18:00 UTC, 7 of 28 samples with trtol 20; ss_cold sample 1 with
+  trtol 7), sample 3 of `signoff sim signoff/hacstep.toml boundary --corner ss_cold --samples 3`
+  (21:45 UTC, at 4.81355 us), and 3 of 5 samples with `--seed 11 --samples 5` (22:12 UTC, at
+  0.814, 0.815 and 4.015 us). Each stop is 13.5-15.3 ns after a rise of p1, with stage 2
+  amplifying.
+- Cause: stage 2's 0.75 pF differential output cap (noise, third attempt, below). It stretches stage
+  2's slewing: in the last accepted step before the stop (4.7 ns long, 809.7-814.4 ns) the node
+  between its OTA's fold sink and cascode fell 0.42 to 0.22 V and the boosters' common source
+  went below vss (0.031 to -0.0005 V); the next step found no solution at any size
+  (`.option itl4=30` stops at the same point; hand runs to 4.82 us and 0.82 us, build/irefdbg,
+  build/jbis). Node iref is where ngspice reports it, not where it starts.
+  The same five draws without the cap all ran through, joined (`--seed 11 --samples 5`, 22:26-22:36
+  UTC); with the cap, the draws that stopped ran through at reltol 2e-3 or with 1 pF on iref up
+  to the stop, but the reltol 2e-3 rerun of one stopped later (5.x us), so neither is a fix.
+- Fix: the cap is out (stage 2 as before). The boundary bench keeps one fallback: a sample whose
+  joined run stops so runs again on the fingers as extracted (eight ss_cold draws as extracted
+  ran through in the earlier attempt), and prints which run it reports.
+
+## Noise, third attempt: the stage-2 output cap (reverted)
+- What failed: 0.75 pF across stage 2's outputs (two 0.375 pF halves, one plate on each output)
+  brought the noise at tt to 118.78 uV (stage-2 OTA term 55.7 to 46.6 uV; `signoff sim
+  signoff/hacstep.toml noise --corner tt`, 2026-12-23 21:45 UTC), under this issue's 120 uV,
+  but the joined boundary decks then stopped at ss_cold (above).
+- Cause: the cap narrows stage 2's noise bandwidth by slowing its output, and so also its slewing.
+- Fix: none yet; the cap is out, and the noise at tt stays 122.7 uV (under the specification's
+  150 uV at every corner, over this issue's 120 uV budget at tt). Not yet tried: a lower-noise
+  stage-1 OTA term (61.3 uV at tt) within the 3.0 mW at tt.
 
 ## Still open (each in signoff/pending)
 - The error model, the decoder's flow and the datasheet (issue 7).

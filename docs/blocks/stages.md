@@ -225,13 +225,11 @@ circuit, not rerun here): the nominal gain moved +0.0023 %, stage 3's loop margi
 (OTA) and +1.4 deg (CMFB), and a 12-cycle deck ran in 57.7 s against 78.1 s.
 The stimulus edges of the code ramp lie on clock edges (the input and the decoder's inputs on
 p2's rise, the strobe from p2's rise to p1's fall), so they add no time points.
-Under some mismatch draws the joined deck stops with "Timestep too small" at node iref at one
-time point (ss_cold sample 3, `signoff sim signoff/hacstep.toml boundary --corner ss_cold
---samples 3`, 2026-12-23 21:45 UTC: at 4.81355 us). Hand runs of that deck up to 4.82 us
-(build/irefdbg, 22:10 UTC): with `.option itl4=30` it stops at the same point; with reltol 2e-3,
-or with 1 pF on iref, it runs through. The circuit's node voltages are smooth up to that point
-(iref 0.474-0.477 V, vbn 0.471-0.477 V, vbnc 0.535-0.542 V over the last 20 ns). The bench runs such
-a sample again at reltol 2e-3, then on the fingers as extracted, and prints which run it reports.
+With a 0.75 pF output cap on stage 2 (a noise attempt, since reverted) the joined deck stopped
+with "Timestep too small" at node iref in 4 of 8 ss_cold draws, 13.5-15.3 ns after a rise of p1,
+at the end of stage 2's slewing; without the cap the same draws ran through (docs/failures.md).
+The bench keeps one fallback: a sample whose joined run stops so runs again on the fingers as
+extracted, and prints which run it reports.
 
 
 ## Open
