@@ -162,6 +162,46 @@ def values(text, name):
     return [float(v) for n, v in VALUE.findall(text) if n.lower() == name.lower()]
 
 
+def stretched_clock(deck, stretch):
+    """deck with clock.inc's four phase sources replaced by PWLs, cycle k stretched stretch[k]-fold.
+
+    Cycle k lasts 200 ns x s (s = stretch[k]) and starts where cycle k-1 ends; inside it every time
+    of clock.inc is multiplied by s and the edges stay 0.2 ns: p1 high 0 .. 97.5 ns x s, p2 high
+    100 .. 197.5 ns x s, p1e and p2e falling 1 ns x s before p1 and p2, p1 and p1e rising
+    0.4 .. 0.2 ns before the next cycle. Checked by hand (2026-12-23, build/clockcheck): at s = 1
+    these are clock.inc's pulses, and at s = 10 the pulses of its former kstr = 10, within 3 pV.
+    After the last cycle p1 and p1e stay high. tper and tadc keep their 5 MS/s values, and the
+    start-up aid (pga.inc, 1.25 tper) and held_code's strobe (cycle 1) use them, so cycles 0 and 1
+    must run at 5 MS/s. Returns (deck, starts, adc) in seconds: starts[k] the start of cycle k
+    (k = 0 .. len(stretch), the last one the end of the clock) and adc[k] its ADC instant, the
+    middle of p2e's fall (clock.inc's tadc).
+    """
+    if list(stretch[:2]) != [1, 1]:
+        raise RuntimeError(f"stretched_clock: cycles 0 and 1 must run at 5 MS/s (the start-up aid and the strobe "
+                           f"use tper), got {stretch}")
+    # each phase: [(time in a cycle at 5 MS/s in ps, that time's offset in ps, level after)] of its
+    # edge ends; an edge's other end is 200 ps before (a fall of p1 ends at 97.5 ns x s)
+    edges = {"p1": [(97500, 0, 0), (200000, -200, 1)], "p1e": [(96500, 0, 0), (200000, -200, 1)],
+             "p2": [(100000, 200, 1), (197500, 0, 0)], "p2e": [(100000, 200, 1), (196500, 0, 0)]}
+    starts, adc = [0], []
+    for s in stretch:
+        adc.append(starts[-1] + 196500 * s - 100)
+        starts.append(starts[-1] + 200000 * s)
+    for name, phase in edges.items():
+        level = 1 if name.startswith("p1") else 0
+        points = [f"0 {{vdd*{level}}}"]
+        for start, s in zip(starts, stretch):
+            for at, offset, new in phase:
+                end = start + at * s + offset
+                points += [f"{(end - 200) / 1000:.3f}n {{vdd*{level}}}", f"{end / 1000:.3f}n {{vdd*{new}}}"]
+                level = new
+        line = re.compile(rf"(?im)^v{name}\s+{name}\s+0\s+pulse\(.*\)[ \t]*$")
+        if len(line.findall(deck)) != 1:
+            raise RuntimeError(f"stretched_clock: the deck has no single pulse source v{name} on {name} (benches/clock.inc)")
+        deck = line.sub(f"v{name} {name} 0 pwl(" + " ".join(points) + ")", deck)
+    return deck, [t * 1e-12 for t in starts], [t * 1e-12 for t in adc]
+
+
 TPER = 200e-9      # the bench clock's period (benches/clock.inc)
 TADC = 196.4e-9    # the ADC instant in a cycle: the middle of p2e's fall
 N0 = 3             # power-up cycles before the first code
