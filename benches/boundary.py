@@ -35,7 +35,8 @@ def main():
         except RuntimeError as why:
             if "Timestep too small" not in str(why) or n == len(tries) - 1:
                 raise
-            print(f"run {name} stopped: {why}")
+            # no 'name = number' in this line: the sign-off reads those as figures
+            print(f"run {name} stopped: " + str(why).replace(" = ", " "))
             continue
         print(f"run {name}: stage 3 {'with its parallel fingers joined' if join else 'as extracted'}")
         break

@@ -16,8 +16,8 @@ import sys
 import pgadeck
 
 
-def gains(codes, trim, temp=None, vdd=None, name="trim"):
-    stimulus, _ = pgadeck.code_ramp(codes, trim)
+def gains(codes, trim, temp=None, vdd=None, name="trim", reltol=1e-3):
+    stimulus, _ = pgadeck.code_ramp(codes, trim, reltol=reltol)
     out = pgadeck.simulate(name, f"* {name}\n" + pgadeck.header(temp, vdd) + pgadeck.pga() + stimulus)
     found = pgadeck.values(out, "gain_ratio")
     if len(found) != len(codes):
@@ -30,7 +30,10 @@ def main():
 
     def ratio(code):
         if code not in tried:
-            tried[code] = gains([128], code, temp=27, vdd=1.2, name=f"bisect_t{code}")[0]
+            # The search's runs at reltol 3e-3: it moves G/1.5 by 0.003 % against 1e-3 (code 128,
+            # tt, pgadeck.code_ramp's note), 1/40 of a trim step, and halves their time; the
+            # bases, the row's figures, stay at 1e-3.
+            tried[code] = gains([128], code, temp=27, vdd=1.2, name=f"bisect_t{code}", reltol=3e-3)[0]
             print(f"bisection: trim {code}: G/1.5 {tried[code]:.6f}")
         return tried[code]
 

@@ -10,7 +10,7 @@ are named by their command, corner and time.
 |---|---|---|---|
 | DR-1 noise budget | the charge frozen on the summing node (kT C_node) and the folded cascode's excess noise push the noise row over 150 uV | bench `noise` (benches/noise.py): each kT/C term and each OTA term printed beside the total at every corner at 85 C, and at tt each OTA term's shares (input pair, fold sinks, upper sources, second stage, Rz, rest) | met with stage 3 extracted: 122.7 uV at tt, 120.6 at ss, 128.1 at ff (CI); at tt kT/C 65.0, 47.1, 29.9 uV and OTA 61.3, 55.7, 29.1 uV for stages 1 to 3 (`signoff sim ... noise --corner tt`, 09:38 UTC). The issue's own budget of 130 uV at every corner is met (Cu1 576 fF); its 120 uV at tt is missed by 2.7 uV (docs/failures.md); the rppd resistors make noise (the two Rz are 6-11 % of a stage's output noise, docs/blocks/ota.md) |
 | DR-2 OTA sized at the stage-1 load | the shared OTA must hold 60 deg in stage 2 at code 511 and in stage 3 into the ADC load | bench `loops` (benches/loops.py): six OTA and six CMFB margins at every corner, a margin that can't be read fails the run; bench `ota` at the worst load | every margin read at every corner with stage 3 extracted (CI): ota_pm 73.4-95.5 deg, cmfb_pm 69.9-86.2 deg, the lowest at ff_hot (73.4 / 69.9) and ff_cold (77.0 / 70.6); the OTA bench at the worst load (1.36 pF a side): A0 85.1-97.0 dB at the five corners (CI) |
-| DR-3 settling bench blind | a reset-every-cycle pipeline makes later cycles no reference | bench `settle` against the same samples with every phase stretched tenfold; fault `cut_tail` (tests/faults/cut_tail.patch) must make the settling row fail | settling 0.0044-0.0299 % at the five corners with stage 3 extracted (CI); the fault cut_tail (its patch now narrows the drawn tail too, and the fault redraws the stage) passes its check: the settling row fails with it (CI's fault check, 464 s); the memory of the previous sample is the project's row memory, 0.0015-0.0037 % (CI) |
+| DR-3 settling bench blind | a reset-every-cycle pipeline makes later cycles no reference | bench `settle` against the same samples with the cycles that carry them stretched tenfold; fault `cut_tail` (tests/faults/cut_tail.patch) must make the settling row fail | settling 0.0044-0.0299 % at the five corners with stage 3 extracted (CI); the fault cut_tail (its patch now narrows the drawn tail too, and the fault redraws the stage) passes its check: the settling row fails with it (CI's fault check, 464 s); the memory of the previous sample is the project's row memory, 0.0015-0.0037 % (CI) |
 | DR-4 mid-rail dead band | transmission gates of short devices are off near 0.6 V at ss_cold, 1.08 V | `make tables`: on-resistance of each switch kind over 0.3-0.9 V at ss_cold and ff_hot (docs/tables.md) | worst TG (NMOS L 0.5 um, PMOS L 0.25 um) 17.2 kOhm um at ss_cold, 4.6 at ff_hot, against 62.8 kOhm um for both at L 0.13 um: long-channel gates, no bootstrap (`make tables`, 2026-12-22; not rerun, the switch devices are unchanged) |
 | DR-5 tail headroom | the PMOS pair's tail needs vcmi of about 0.2-0.3 V at ss_cold | `make tables` (headroom against vcmi), bench `ota` row ota_tail (tail VDS - VDSAT at every corner) | tail VDS - VDSAT 164-468 mV at the five corners, 164 mV at ss_cold (CI) |
 | DR-6 run time | the sign-off must fit 60 minutes on 8 cores (75 with stage 3 extracted) | CI prints the wall time of the whole run and of each bench (scripts/walltime.py) | the CI of d3101ce (2026-12-23 10:03-11:18 UTC, 8 cores): 4479 s = 74.7 min with stage 3 extracted in every bench but boundary, against 75; with the boundary bench on the whole extraction too (a sample 9.0-11.4 min against 5.3) the run was estimated at about 107 min, so that bench stays on the drawn array alone (signoff/pending, stage3-boundary; docs/failures.md) |

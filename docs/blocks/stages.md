@@ -190,12 +190,12 @@ a 20 ns step limit instead of 5 ns -4 %; parallel fingers merged -7 % (and other
 couplings under 0.1 fF lumped to ground -6 %; reltol 1e-2 instead of 3e-3 -26 % with every step
 DNL within 0.017 step of 3e-3, but reltol 6e-3 stopped twice at 71 ns with "timestep too small"
 at node iref, so no looser tolerance is taken; 20 AC points a decade in place of 40 in loops saved
-nothing (the operating point of each sweep dominates). Not done yet, each shortening only what is
-simulated: the settling reference stretched only over the cycles that carry its two samples (about
-40 % of the stretched run), typ on pgadeck's schedule (no flush cycle where only stage 3 changes,
-147 cycles a region in place of 195); with these and the boundary at reltol 1e-2 (once its start-up
-holds there) the estimate is
-about 85 min, still over the budget (signoff/pending, stage3-boundary).
+nothing (the operating point of each sweep dominates). Since done, each shortening only what is
+simulated (2026-12-23, evening): the settling reference stretched only over the cycles that carry
+its two samples (benches/settle.py: a whole bench 6.8 min against 11.0 at tt, error_pct 0.01281 %
+against 0.01251 %); the loops bench's p2 decks started from .nodeset lines of one operating point,
+10 AC points a decade (7.0 min against 15.3 at tt, every margin within 0.08 deg); the trim's search
+at reltol 3e-3; and the boundary bench on the whole extraction with its fingers joined (below).
 
 On the whole drawn stage (its OTA drawn too; `signoff sim signoff/hacstep.toml BENCH --corner tt
 -j 1`, commit d3101ce's configuration, 2026-12-23, three or four runs side by side):
