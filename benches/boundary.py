@@ -25,21 +25,8 @@ def main():
     stimulus, _ = pgadeck.code_ramp(codes, 16, reltol=3e-3)
     # The whole extracted stage 3 with its parallel fingers joined (pgadeck.join_fingers: 743 MOS
     # fingers as 473 devices), which keeps the 40 samples of this row within design review DR-6's
-    # run time. A sample whose joined run stops with "Timestep too small" (seen with a 0.75 pF
-    # output cap on stage 2, since removed; docs/failures.md) runs again on the fingers as
-    # extracted, and says which run it reports.
-    tries = [("boundary", True), ("boundary_asdrawn", False)]
-    for n, (name, join) in enumerate(tries):
-        try:
-            out = pgadeck.simulate(name, "* boundary\n" + pgadeck.header(fingers_joined=join) + pgadeck.pga() + stimulus)
-        except RuntimeError as why:
-            if "Timestep too small" not in str(why) or n == len(tries) - 1:
-                raise
-            # no 'name = number' in this line: the sign-off reads those as figures
-            print(f"run {name} stopped: " + str(why).replace(" = ", " "))
-            continue
-        print(f"run {name}: stage 3 {'with its parallel fingers joined' if join else 'as extracted'}")
-        break
+    # run time; a run that stops is run again on the fingers as extracted (simulate_joined).
+    out = pgadeck.simulate_joined("boundary", pgadeck.pga() + stimulus)
     ratios = pgadeck.values(out, "gain_ratio")
     if len(ratios) != len(codes):
         raise RuntimeError(f"{len(ratios)} gains for {len(codes)} codes")

@@ -156,6 +156,28 @@ def join_fingers(cell="hacstep_stage3"):
 SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*(?:\n|$)")
 
 
+def simulate_joined(name, body):
+    """Run the whole PGA's transient deck body (after the header) with stage 3's fingers joined;
+    return its output. A run that stops with "Timestep too small" runs again on the fingers as
+    extracted (name_asdrawn). Prints which run the output is from.
+
+    With a 0.75 pF output cap on stage 2 (a noise attempt, since reverted) the joined decks stopped
+    so in 4 of 8 ss_cold draws, at the end of stage 2's slewing; the same draws ran through as
+    extracted (docs/failures.md)."""
+    tries = [(name, True), (f"{name}_asdrawn", False)]
+    for n, (run, join) in enumerate(tries):
+        try:
+            out = simulate(run, f"* {name}\n" + header(fingers_joined=join) + body)
+        except RuntimeError as why:
+            if "Timestep too small" not in str(why) or n == len(tries) - 1:
+                raise
+            # no 'name = number' in this line: the sign-off reads those as figures
+            print(f"run {run} stopped: " + str(why).replace(" = ", " "))
+            continue
+        print(f"run {run}: stage 3 {'with its parallel fingers joined' if join else 'as extracted'}")
+        return out
+
+
 def joined(text):
     """SPICE text with its continuation lines joined (the same circuit)."""
     return re.sub(r"\n\+", " ", text)
@@ -796,7 +818,7 @@ def stage_net(k, node):
 
 
 def main():
-    """The deck benches' check (typ.sp, power.sp: `shell ... pgadeck.py` in their run folder):
+    """The deck benches' check (power.sp: `shell ... pgadeck.py` in its run folder):
     every net that the benches name in the stages, in the deck and netlist of the folder. A
     missing name prints an ngspice-style 'Error:' line, which voids the run, and exits 1."""
     text = "\n".join(joined(path.read_text()) for path in sorted(pathlib.Path(".").glob("*.sp*")))

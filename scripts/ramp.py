@@ -2,7 +2,7 @@
 """The typ code ramp's results over corners or mismatch samples (make corners, make mc).
 
 Usage: ramp.py OUT, where OUT is the folder of a `signoff sim ... typ` run. For each run of the
-deck benches/typ.sp under OUT/spec (one corner, region and sample), prints the gain error of
+bench benches/typ.py under OUT/spec (one corner, region and sample), prints the gain error of
 each code it read (steps c = 0, 2, ..., 126 of its region) and the lowest and highest step DNL.
 The ramp reads every other step, so a step's DNL is taken over two steps:
 dnl = (G(c+2) - G(c)) / (2 base/64) - 1, with G(c) = base (1 + c/64) (1 + error/100).
@@ -18,29 +18,31 @@ FIGURE = re.compile(r"^gain_error_pct = (\S+)", re.M)
 STEP = re.compile(r"^step (\d+): ", re.M)
 
 
-def region_of(deck):
-    """The region a deck ran: the sign-off writes its .param region line into the deck."""
-    found = re.findall(r"(?im)^\.param\s+region\s*=\s*(\d+)", deck)
-    return int(found[-1]) if found else 0
+def region_of(log):
+    """The region a run read, from the bench's own line 'region N, base B: ...'."""
+    found = re.findall(r"(?m)^region (\d+), base ", log)
+    if not found:
+        raise ValueError("no region line")
+    return int(found[-1])
 
 
 def main(out):
     out = pathlib.Path(out)
-    runs = sorted(path.parent for path in out.glob("spec/typ/*/run.log"))
+    runs = sorted(path.parent for path in out.glob("spec/typ/*/command.log"))
     if not runs:
         print(f"no runs of the typ bench under {out}/spec/typ")
         return 1
     bad = 0
     summary = []
     for run in runs:
-        log = (run / "run.log").read_text(errors="replace")
+        log = (run / "command.log").read_text(errors="replace")
         errors = [float(x) for x in FIGURE.findall(log)]
         steps = [int(x) for x in STEP.findall(log)]
         if len(errors) != 64 or len(steps) != 64:
-            print(f"{run.name}: {len(errors)} gains of 64; see {run / 'run.log'}")
+            print(f"{run.name}: {len(errors)} gains of 64; see {run / 'command.log'}")
             bad += 1
             continue
-        region = region_of((run / "run.sp").read_text(errors="replace"))
+        region = region_of(log)
         base = BASES[region]
         gains = [base * (1 + c / 64) * (1 + e / 100) for c, e in zip(steps, errors)]
         dnl = [(gains[n + 1] - gains[n]) / (base * (steps[n + 1] - steps[n]) / 64) - 1 for n in range(63)]

@@ -123,9 +123,9 @@ outside CI for time. `make model` and `make datasheet` are not built yet and say
 
 ## Benches
 
-Plain ngspice decks where they can be (`benches/typ.sp`, `benches/power.sp`, `benches/ota.sp`,
-`benches/stage3.sp`); the trim search, the settling pair of runs, the boundary schedule, the loop
-probes and the noise sum are command benches in Python (`benches/*.py`) that build their decks on
+Plain ngspice decks where they can be (`benches/power.sp`, `benches/ota.sp`, `benches/stage3.sp`);
+the code ramps (typ, boundary), the trim search, the settling pair of runs, the loop probes and
+the noise sum are command benches in Python (`benches/*.py`) that build their decks on
 `benches/pga.inc` and run them through the sign-off's header and netlist. Every whole-circuit bench
 drives the enables through the decoder's RTL in d_cosim (Icarus), so the RTL is the one place the
 code mapping lives; the static benches (loops, noise) take the same RTL's levels for one code. A

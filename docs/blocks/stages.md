@@ -109,7 +109,7 @@ Once the OTA is drawn, hacstep_stage3 is the listed drawn leaf of signoff/hacste
 build/layout/stage3_core.gds, parasitics "c") in place of hacstep_array3, and every whole-circuit
 bench simulates its flat C-only extraction, in which the schematic's net names stay (x1/n becomes
 x1_n: the series caps' inner nets are xarr_cqp1 ..) and the devices are renumbered. What the
-benches do for that (benches/pgadeck.py, loops.py, noise.py, typ.sp, power.sp), in both
+benches do for that (benches/pgadeck.py, loops.py, noise.py, typ.py, power.sp), in both
 configurations (array only, or the whole stage):
 - **A listed cell comes from the netlist alone.** For a deck bench the tool drops the deck's own
   copy (cells/hacstep_stage3.sp through pga.inc); the command benches drop from pga.inc and their
@@ -195,7 +195,9 @@ simulated (2026-12-23, evening): the settling reference stretched only over the 
 its two samples (benches/settle.py: a whole bench 6.8 min against 11.0 at tt, error_pct 0.01281 %
 against 0.01251 %); the loops bench's p2 decks started from .nodeset lines of one operating point,
 10 AC points a decade (7.0 min against 15.3 at tt, every margin within 0.08 deg); the trim's search
-at reltol 3e-3; and the boundary bench on the whole extraction with its fingers joined (below).
+at reltol 3e-3; the typ ramp as a command bench (benches/typ.py) on pgadeck's schedule (149 cycles
+a region in place of 197); and the typ and boundary benches on the whole extraction with its
+fingers joined (below).
 
 On the whole drawn stage (its OTA drawn too; `signoff sim signoff/hacstep.toml BENCH --corner tt
 -j 1`, commit d3101ce's configuration, 2026-12-23, three or four runs side by side):
