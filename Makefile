@@ -28,7 +28,7 @@ build/rtl/hacstep_decoder_tb.vvp: rtl/hacstep_decoder.sv tb/hacstep_decoder_tb.s
 tables:
 	python3 scripts/tables.py
 
-# The whole PGA at typical over the code ramp: 64 codes of each region, four runs side by side
+# The whole PGA at typical over the code ramp: 64 codes of each region, in two runs of 32 a region
 # (the typ row holds its corner, tt, and its regions).
 typ: rtl
 	$(SIGNOFF) sim $(CONFIG) typ

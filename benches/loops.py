@@ -41,7 +41,9 @@ PER_DECADE = 10
 # at code 511; 25-39 s a run), but from the nodesets gmin and source stepping both fail and it falls
 # back to a transient one (7,663 and 6,374 iterations, 51-118 s a run; 6,820 at code 0 with the raw
 # file's full 16 digits), so p1 runs without them. (tt, hand runs of the bench's decks with
-# `rusage`, 40 points a decade, code 511 in p2 at 10; 2026-12-23.)
+# `rusage`, 40 points a decade, code 511 in p2 at 10; 2026-12-23.) Where the p2 operating point
+# itself needs more than dynamic gmin stepping (ff_hot), the nodesets do not help either, and
+# pgadeck.nodesets gives none.
 NODESET = ("p2",)
 
 

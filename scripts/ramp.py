@@ -2,7 +2,8 @@
 """The typ code ramp's results over corners or mismatch samples (make corners, make mc).
 
 Usage: ramp.py OUT, where OUT is the folder of a `signoff sim ... typ` run. For each run of the
-bench benches/typ.py under OUT/spec (one corner, region and sample), prints the gain error of
+bench benches/typ.py under OUT/spec (one corner, region and sample; a region's two halves, runs
+named ..._half_0 and ..._half_1, are read together), prints the gain error of
 each code it read (steps c = 0, 2, ..., 126 of its region) and the lowest and highest step DNL.
 The ramp reads every other step, so a step's DNL is taken over two steps:
 dnl = (G(c+2) - G(c)) / (2 base/64) - 1, with G(c) = base (1 + c/64) (1 + error/100).
@@ -28,31 +29,33 @@ def region_of(log):
 
 def main(out):
     out = pathlib.Path(out)
-    runs = sorted(path.parent for path in out.glob("spec/typ/*/command.log"))
+    runs = {}
+    for path in sorted(out.glob("spec/typ/*/command.log")):
+        runs.setdefault(re.sub(r"_half_[\d.]+", "", path.parent.name), []).append(path)
     if not runs:
         print(f"no runs of the typ bench under {out}/spec/typ")
         return 1
     bad = 0
     summary = []
-    for run in runs:
-        log = (run / "command.log").read_text(errors="replace")
-        errors = [float(x) for x in FIGURE.findall(log)]
-        steps = [int(x) for x in STEP.findall(log)]
-        if len(errors) != 64 or len(steps) != 64:
-            print(f"{run.name}: {len(errors)} gains of 64; see {run / 'command.log'}")
+    for name, paths in sorted(runs.items()):
+        log = "\n".join(path.read_text(errors="replace") for path in paths)
+        pairs = sorted(zip((int(x) for x in STEP.findall(log)), (float(x) for x in FIGURE.findall(log))))
+        steps, errors = [c for c, _ in pairs], [e for _, e in pairs]
+        if len(pairs) != 64 or len(STEP.findall(log)) != len(FIGURE.findall(log)):
+            print(f"{name}: {len(pairs)} gains of 64; see {', '.join(str(p) for p in paths)}")
             bad += 1
             continue
         region = region_of(log)
         base = BASES[region]
         gains = [base * (1 + c / 64) * (1 + e / 100) for c, e in zip(steps, errors)]
         dnl = [(gains[n + 1] - gains[n]) / (base * (steps[n + 1] - steps[n]) / 64) - 1 for n in range(63)]
-        print(f"{run.name} (region {region}, base {base}): gain error at each code, %")
+        print(f"{name} (region {region}, base {base}): gain error at each code, %")
         for c, e in zip(steps, errors):
             print(f"  code {128 * region + c:3d} (step {c:3d}): {e:+.4f}")
         low, high = min(dnl), max(dnl)
         print(f"  step DNL (over two steps): lowest {low:+.4f} (steps {steps[dnl.index(low)]}-{steps[dnl.index(low)] + 2}), "
               f"highest {high:+.4f} (steps {steps[dnl.index(high)]}-{steps[dnl.index(high)] + 2})")
-        summary.append(f"{run.name}: gain error {min(errors):+.4f} .. {max(errors):+.4f} %, "
+        summary.append(f"{name}: gain error {min(errors):+.4f} .. {max(errors):+.4f} %, "
                        f"step DNL {low:+.4f} .. {high:+.4f}")
     print("summary:")
     print("\n".join("  " + line for line in summary))
