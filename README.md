@@ -12,8 +12,9 @@ changes at a time and every stage keeps a constant feedback factor.
 Every block is in transistors and the whole PGA runs at the five corners of the specification.
 Stage 3 is drawn whole (layout/stage3.py: its common-centroid unit array, switches, drivers, CMFB
 and OTA, 165.0 x 229.5 um), DRC and LVS clean, and its C-only extraction is what every
-whole-circuit bench simulates (the decks typ and power, the settling, trim, loop, noise and
-boundary benches; the boundary bench joins the extraction's parallel fingers, for run time).
+whole-circuit bench simulates (the deck power, the typ ramp, the settling, trim, loop, noise and
+boundary benches; the two code ramps, typ and boundary, join the extraction's parallel fingers, for
+run time).
 Stages 1 and 2 and the bias generator are not drawn. The error model, the decoder's flow and the datasheet are not built yet
 (signoff/pending lists every open item).
 
@@ -138,10 +139,10 @@ signoff/hacstep.toml), the DC path of the drawn array's series-cap inner nets (d
 A listed cell comes from the sign-off's netlist alone: where a bench lists hacstep_stage3 it runs
 the flat extraction, reaches its nets by name (a missing name fails the bench) and finds the OTA
 by its nets for the loop and noise probes (benches/pgadeck.py; docs/blocks/stages.md). The
-boundary bench (40 samples) runs that extraction with its parallel fingers joined into multi-finger
-devices (743 MOS fingers as 473 devices, pgadeck.join_fingers); a sample whose joined run stops
-with "Timestep too small" runs again on the fingers as extracted, and prints which run it reports
-(docs/failures.md).
+code ramps (typ, and boundary's 40 samples) run that extraction with its parallel fingers joined
+into multi-finger devices (743 MOS fingers as 473 devices, pgadeck.join_fingers); a run whose
+joined deck stops ("Timestep too small") runs again on the fingers as extracted, and prints which
+run it reports (docs/failures.md).
 
 ## Documents
 

@@ -249,9 +249,12 @@ command, corner and date; runs in build/ are not committed.
 - Tried: the KLU solver (`.options klu`): 397 s, slower. Lumping couplings under 0.1 fF, merging
   fingers, a 20 ns step limit, 20 AC points a decade: 0-7 % each (docs/blocks/stages.md), and
   each but the step limit changes what is simulated.
-- Fix (partial): the decks and the benches settle, trim, loops and noise run the extracted stage 3;
-  the boundary bench (40 runs) runs the drawn array alone with the rest of stage 3 from its
-  schematic (signoff/pending, stage3-boundary). The CI of d3101ce so took 4479 s (74.7 min).
+- Fix (first, partial): the decks and the benches settle, trim, loops and noise ran the extracted
+  stage 3 and the boundary bench the drawn array alone; the CI of d3101ce so took 4479 s (74.7 min).
+- Fix (second): every whole-circuit bench on the extraction, the code ramps (typ, boundary) with its
+  parallel fingers joined, typ on pgadeck's schedule in two runs a region, the settling reference
+  stretched only over its two samples, the loops and noise benches' p2 decks from nodesets, the
+  trim's search at reltol 3e-3 (docs/blocks/stages.md). Its run time: see the README.
 
 ## Input edges after 10 us were steps (found 2026-12-23)
 - What failed: ngspice warned "voltage source vid has non-increasing PWL time points" in the
@@ -280,9 +283,31 @@ command, corner and date; runs in build/ are not committed.
   The same five draws without the cap all ran through, joined (`--seed 11 --samples 5`, 22:26-22:36
   UTC); with the cap, the draws that stopped ran through at reltol 2e-3 or with 1 pF on iref up
   to the stop, but the reltol 2e-3 rerun of one stopped later (5.x us), so neither is a fix.
-- Fix: the cap is out (stage 2 as before). The boundary bench keeps one fallback: a sample whose
-  joined run stops so runs again on the fingers as extracted (eight ss_cold draws as extracted
-  ran through in the earlier attempt), and prints which run it reports.
+- Fix: the cap is out (stage 2 as before). The boundary and typ benches keep one fallback
+  (pgadeck.simulate_joined): a run whose joined deck stops so runs again on the fingers as
+  extracted (eight ss_cold draws as extracted ran through in the earlier attempt), and prints
+  which run it reports. Without the cap, 1 of the 40 boundary samples of the CI of 2026-12-23
+  (22:58 UTC) stopped so, ss_hot sample 8 at 63 ns, and its run as extracted ran through.
+
+## The fallback's own line voided the run it saved
+- What failed: in that CI the sign-off gave boundary_dnl no value at ss_hot sample 8 ("the
+  command of bench boundary printed: run boundary stopped: ... Timestep too small"), although the
+  run as extracted had printed all sixteen figures.
+- Cause: the sign-off voids a run whose output names an ngspice stop, and the bench's line about
+  the stopped joined run quoted ngspice's message.
+- Fix: the line says in its own words that the joined run did not finish and names its log,
+  which stays in the run folder.
+
+## The loops bench at ff_hot passed the sign-off's 30 minutes
+- What failed: in the CI of 2026-12-23 (22:58 UTC) the loops bench at ff_hot had not finished
+  after 30 minutes, so ota_pm and cmfb_pm had no value there; the whole CI took 5455 s.
+- Cause: at ff_hot the p2 operating point fails dynamic gmin, true gmin and source stepping and
+  ends in a transient operating point (about 90 s), and from the nodesets of that point each
+  later solve failed the same way (hand run of the CI's deck, build/alt, 00:20 UTC), so the
+  nodesets added one solve to each deck instead of saving 23.
+- Fix: pgadeck.nodesets gives no nodesets where its operating point needed more than dynamic gmin
+  stepping (the deck then solves from scratch each time, as before), and the loops bench's limit is
+  45 minutes (signoff/hacstep.toml).
 
 ## Noise, third attempt: the stage-2 output cap (reverted)
 - What failed: 0.75 pF across stage 2's outputs (two 0.375 pF halves, one plate on each output)

@@ -60,8 +60,8 @@ global shunt, `rshunt=1e12` in signoff/hacstep.toml's [spice] options (design re
 
 Wire loads: stages 1 and 2 are not drawn and keep explicit estimates under `* estimate` lines.
 Stage 3 carries none: it is drawn whole (docs/blocks/layout.md), hacstep_stage3 is a listed drawn
-leaf, and every whole-circuit bench (the decks typ and power, the settle, trim, loops, noise and
-boundary benches) simulates its flat C-only extraction; the boundary bench joins its parallel
+leaf, and every whole-circuit bench (the deck power, the typ, settle, trim, loops, noise and
+boundary benches) simulates its flat C-only extraction; the typ and boundary benches join its parallel
 fingers (below, "Benches on the extracted stage 3").
 
 ## Switches and drivers
