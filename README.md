@@ -48,27 +48,29 @@ Stages 1 and 2 and the bias generator are not drawn. The error model, the decode
 ## Results
 
 CI: `bash .ci/run` (make test: the decoder's bench, `signoff run signoff/stage3.toml`, then
-`signoff run signoff/hacstep.toml`) on a clean clone of commit d3101ce with an empty HOME,
-2026-12-23 10:03-11:18 UTC, 8 cores: SIGNOFF OPEN for both, every miss on signoff/pending (the
+`signoff run signoff/hacstep.toml`) on a clean clone of commit 4b14a40 with an empty HOME,
+2026-12-24 00:31-02:06 UTC, 8 cores: SIGNOFF OPEN for both, every miss on signoff/pending (the
 error model's two rows and stage 3's own trim row), the fault cut_tail caught (the settling row
-fails with it). Commits after d3101ce change documents only, but for one rewrite of a loop in layout/stage3.py whose drawn stage XORs to 0 shapes against d3101ce's (KLayout, 2026-12-23), and the fault cut_tail's layout hunk moved to its exact line after it (the same change; `patch -p1 --dry-run` applies it cleanly); CI was not rerun after them. Ranges are over the row's values and
+fails with it). Commits after 4b14a40 change documents only. Ranges are over the row's values and
 mismatch samples at each corner (table written by `python3 scripts/results.py` from the run's
 spec/values.csv, then the last column added). "Whole stage extracted": the bench ran stage 3's flat
 C-only extraction (the drawn hacstep_stage3, OTA included), stages 1 and 2 and the bias generator
-from their schematics.
+from their schematics; "fingers joined": that extraction with its parallel fingers joined
+(pgadeck.join_fingers). One boundary sample (ss_hot sample 8) stopped with its fingers joined at
+63 ns and ran as extracted (its command.log says so).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | stage 3 in the run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| base_gain | trim.base_error_pct | >= -0.5 <= 0.5 % | 0.045 .. 0.061 | 0.047 .. 0.098 | 0.022 .. 0.066 | 0.04 .. 0.045 | 0.032 .. 0.04 | whole stage extracted |
-| boundary_dnl | boundary.dnl_step | >= -0.5 <= 0.5 step | -0.09666 .. 0.02437 | -0.09096 .. 0.01781 | -0.09053 .. 0.01817 | -0.1018 .. 0.04539 | -0.103 .. 0.03698 | array extracted, rest schematic |
+| base_gain | trim.base_error_pct | >= -0.5 <= 0.5 % | 0.047 .. 0.061 | 0.05 .. 0.098 | 0.026 .. 0.067 | 0.041 .. 0.045 | 0.034 .. 0.04 | whole stage extracted |
+| boundary_dnl | boundary.dnl_step | >= -0.5 <= 0.5 step | -0.0866 .. 0.04615 | -0.07772 .. 0.04564 | -0.07875 .. 0.03843 | -0.08982 .. 0.03572 | -0.09119 .. 0.0398 | whole stage extracted, fingers joined |
 | model_dnl | model.dnl_step | >= -0.5 <= 0.5 step | **not built (issue 7)** |  |  |  |  |  |
 | model_match | model.code255_error_pct | >= -0.2 <= 0.2 % | **not built (issue 7)** |  |  |  |  |  |
-| settling | settle.error_pct | <= 0.05 % | 0.01251 | 0.02911 | 0.02992 | 0.0044 | 0.00841 | whole stage extracted |
+| settling | settle.error_pct | <= 0.05 % | 0.01281 | 0.02831 | 0.03022 | 0.0048 | 0.00901 | whole stage extracted |
 | noise | noise.input_uv | <= 150 uV | 122.7 | 120.6 | 120.6 | 128.1 | 128.1 | whole stage extracted |
-| ota_pm | loops.ota_pm_deg | >= 60 deg | 80.56 .. 86.97 | 88.57 .. 95.54 | 83.71 .. 89.35 | 77.02 .. 83.91 | 73.36 .. 81.03 | whole stage extracted |
-| cmfb_pm | loops.cmfb_pm_deg | >= 45 deg | 74.18 .. 80.46 | 81.25 .. 86.19 | 77.72 .. 82.64 | 70.57 .. 77.94 | 69.85 .. 77.16 | whole stage extracted |
+| ota_pm | loops.ota_pm_deg | >= 60 deg | 80.55 .. 86.95 | 88.56 .. 95.52 | 83.71 .. 89.34 | 77.01 .. 83.9 | 73.32 .. 81 | whole stage extracted |
+| cmfb_pm | loops.cmfb_pm_deg | >= 45 deg | 74.11 .. 80.4 | 81.2 .. 86.17 | 77.66 .. 82.59 | 70.53 .. 77.88 | 69.81 .. 77.16 | whole stage extracted |
 | power | power.supply_mw | <= 3.6 mW | 2.831 | (tt only) | (tt only) | (tt only) | (tt only) | whole stage extracted |
-| typ | typ.gain_error_pct | >= -1 <= 1 % | -0.1463 .. -0.0383 | (tt only) | (tt only) | (tt only) | (tt only) | whole stage extracted |
+| typ | typ.gain_error_pct | >= -1 <= 1 % | -0.1434 .. -0.0384 | (tt only) | (tt only) | (tt only) | (tt only) | whole stage extracted, fingers joined |
 | ota_a0 | ota.a0_db | >= 75 dB | 93.17 | 88.44 | 85.13 | 96.98 | 93.4 | OTA cell alone (schematic) |
 | ota_tail | ota.tail_margin_mv | >= 50 mV | 311 | 163.8 | 176.9 | 453 | 468.3 | OTA cell alone (schematic) |
 | ota_swing | ota.swing_v | >= 1.2 V | 1.8 | 1.4 | 1.4 | 1.8 | 1.8 | OTA cell alone (schematic) |
@@ -83,13 +85,17 @@ runs the undrawn bias generator. The noise terms at tt (85 C, input-referred, wh
 extracted, `signoff sim signoff/hacstep.toml noise --corner tt`, 09:38 UTC): kT/C 65.0, 47.1 and
 29.9 uV for stages 1 to 3, OTA 61.3, 55.7 and 29.1 uV.
 
-Wall time (design review DR-6), from the CI's logs by scripts/walltime.py: the whole CI run 4479 s
-(74.7 min; the budget with stage 3 extracted is 75), the stage-3 sign-off 257 s, the whole PGA's
-spec check 3762 s and its fault check 464 s. Per bench: boundary 40 runs, 193.0 min in all, the
-longest sample 5.3 min (the drawn array alone: with the whole stage a sample took 9.0-11.4 min,
-signoff/pending); typ 4 runs, 71.2 min, longest 18.1 min; loops 5 runs, 62.3 min, longest 20.4 min;
-trim 49.1 min; settle 41.7 min and 36.6 min more under the fault; noise 25.2 min; OTA 45 runs,
-8.8 min; power 4.7 min; stage 3's bench 3 runs, 11.6 min.
+Wall time (design review DR-6), from the CI's logs by scripts/walltime.py: the whole CI run 5665 s
+(94.4 min), over the 75 min budget with stage 3 extracted (open: see below); the stage-3 sign-off
+309 s, the whole PGA's spec check 5026 s and its fault check 336 s. Per bench: boundary 40 runs,
+310.9 min in all, longest 8.8 min (whole stage extracted, fingers joined); loops 5 runs, 65.4 min,
+longest 29.9 min (ff_hot, whose static operating points fail gmin and source stepping and end in a
+transient operating point in each of its 24 sweeps; it ends the spec check); typ 8 runs, 61.2 min,
+longest 9.4 min; trim 43.4 min; noise 39.7 min, longest 13.8 min (ff_hot); settle 37.2 min and
+25.8 min more under the fault; OTA 45 runs, 9.6 min; power 6.9 min; stage 3's bench 3 runs,
+14.2 min. The earlier CI of this work (commit 409f184, 2026-12-23 22:58 UTC, 5455 s) failed: the
+loops bench at ff_hot passed the sign-off's 30 minutes and the boundary fallback's line voided its
+own run (docs/failures.md).
 
 Outside CI (scripts/ramp.py's summary; commit 94294b6, where stage 3 ran as its extracted array with
 the rest from its schematic; gain error before trim over region 3's codes, and the step DNL over
