@@ -58,10 +58,10 @@ def held(name, phase, early, analyses):
     text += "vnz nz 0 dc 0 ac 1\nrnz nz 0 1k\n"
     body = f"* noise: {name}\n" + pgadeck.header() + text + f".param {params}\n"
     # The decks held in p2 (stages 1 and 3 amplifying) solve their operating point once and start
-    # every later analysis from it (.nodeset lines, as the loops bench): at ff_cold each of their
-    # solves went through failed gmin and source stepping to a transient operating point (6.5 min
-    # for amplify_p2 in the CI of 2026-12-23, 23:48-23:55 UTC). The p1 decks solve from scratch, as
-    # the loops bench found nodesets slower there.
+    # every later analysis from it (.nodeset lines, as the loops bench), where dynamic gmin stepping
+    # reaches that point (pgadeck.nodesets; at ff_cold and ff_hot it does not, and those decks
+    # solve from scratch: amplify_p2 took 6.5 min at ff_cold in the CI of 2026-12-23, 23:48-23:55
+    # UTC). The p1 decks solve from scratch, as the loops bench found nodesets slower there.
     sets = pgadeck.nodesets(name, body) if phase == "p2" else ""
     deck = body + sets + "\n".join([".control", "set num_threads=1", *analyses, ".endc"])
     return pgadeck.simulate(name, deck)

@@ -3,8 +3,9 @@
 
 64 codes of one region (steps c = 0, 2, ..., 126; the region is the sign-off's parameter region,
 $SIGNOFF_REGION), in two runs of 32 codes (parameter half, $SIGNOFF_HALF: steps 0-62 or 64-126;
-both when it is not set), so that no run of this row is the sign-off's longest. Held on benches/pgadeck.py's schedule: each code takes two samples of its own,
-+0.4/G and -0.4/G volts differential (G its ideal gain), so the output sits at +/-0.4 V and the
+both when it is not set), so that no run of this row is the sign-off's longest. Held on
+benches/pgadeck.py's schedule: each code takes two samples of its own, +0.4/G and -0.4/G volts
+differential (G its ideal gain), so the output sits at +/-0.4 V and the
 gain is a two-level gain with offsets cancelled (specification, Part 2); a flush cycle comes only
 where stage 1 or 2 changes (codes 0 to 32 of a region), none where stage 3 alone does. The
 decoder's RTL loads each code at a strobe, as a frame edge would.
