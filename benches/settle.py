@@ -22,7 +22,8 @@ error_pct is 13.89 % at tt.
 The 5 MS/s run goes on one cycle: sample NS+1 is + again, so V2, its output at the ADC instant of
 cycle NS+2, is a full-scale sample after one of the same sign, where V1 follows one of the other
 sign (the memory row; an image sensor sees such a memory as pixel-to-pixel crosstalk).
-Figures: error_pct = 100 abs(V1 - Vfinal(+)) / abs(Vfinal(+) - Vfinal(-)); memory_pct =
+Figures: error_pct = 100 abs(V1 - Vfinal(+)) / abs(Vfinal(+) - Vfinal(-)), a percentage of the
+full-scale output step (about 1.0 V differential), not of the final value; memory_pct =
 100 abs(V1 - V2) / 1.0 V (the ADC's full scale); hold_ns, the time after the ADC instant that the
 output stays within 0.05 % of full scale (0.5 mV) of the value sampled there: the window the ADC's
 own switch delay may use (second review of the plan, case 2).

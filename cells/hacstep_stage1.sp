@@ -7,7 +7,8 @@
 * ff_hot, 2026-12-23). Cu1 is bounded by settling: the input's sampling tau, 2.9 kOhm x C, is in the
 * 5 MS/s run and not in the stretched reference, so the settling error at ss_cold grows with it:
 * 0.0246 % at 550 fF, 0.0317 % at 576 fF (signoff sim settle --corner ss_cold, 2026-12-23), 0.0412 %
-* at 600 fF. (The first cut's 375 fF: 79.4 uV.)
+* at 600 fF (settle.error_pct: a percentage of the 1.0 V differential full-scale output step, not
+* of the final value). (The first cut's 375 fF: 79.4 uV.)
 * Stage 1 samples the pixel-side input on p1 and amplifies on p2 (ps = p1, pse = p1e, pa = p2).
 * Non-flip-around, bottom-plate sampling, constant feedback factor (architecture.md, "One stage"):
 *   ps: enabled units' bottom plates take the input; the summing nodes go to vcmi through NMOS

@@ -57,6 +57,10 @@ boundary 221.0, typ 41.7, noise 20.7, settle with its fault 61.7, power-up bench
 at most 0.0001 %, powerup_cm at most 0.005 mV, cm_kick at most 0.085 mV, startup at most 1e-4 %,
 startup_off 31-62 nA; settling 0.0058-0.0314 %, memory at most 0.0023 %, noise 120.6-128.4 uV.
 The table below is still that of the CI of 4b14a40 (issue 6).
+The settling figure (row settling, settle.error_pct) is the first full-scale sample's error as a
+percentage of the full-scale output step, Vfinal(+) - Vfinal(-), about 1.0 V differential, not of
+the final value (+0.5 V differential): as a fraction of the final value the same error is twice
+the figure. Every figure of settle.error_pct in the project's documents is taken so.
 
 
 CI: `bash .ci/run` (make test: the decoder's bench, `signoff run signoff/stage3.toml`, then

@@ -33,3 +33,4 @@ are named by their command, corner and time.
 | DR-19 resistor across Cf | would pull the summing nodes 80-150 mV off vcmi | the differential-only law and the printed summing-node CM | summing-node CM within 4.9 mV of vcmi at every corner (build/pre, ff_hot worst) |
 | DR-20 run-time budget | about 614 core-minutes, over 600 | per-bench core-minutes printed by .ci/run (scripts/walltime.py) against the budgets; shortened: the static fixtures (loops 65 to about 20), noise's p1 decks from scratch, joined cmim units and KLU in the code ramps (boundary about 8 to 4.5 min a sample at tt) | CI: see the README's wall time |
 | DR-21 bit 0's four-deep chain | mirroring fixes the sign of bit 0's coupling, not its size | bit 0 built as a capacitive T (Ct sp-qa, Ct qa-xa0, 2 Ct qa-vss); the layout script prints each series inner net's coupling outside its chain; the 31 steps on the extraction | qa / qb 0.041 / 0.036 fF outside the T; the 31 steps positive and at most 0.149 % (row: 0.19 %); Cf3's quads (0.86-0.93 fF) and bit 1's pairs (0.50 fF) stay over 0.1 fF: they are fixed parts of Cf3 and bit 1 whose coupling the trim and the step row judge |
+| issue 17: the settling figure's base | the row reads 'of final'; no document named the percentage's base | none (documents only) | the README's Results and each document giving a settling figure: a percentage of the 1.0 V full-scale output step |

@@ -109,7 +109,7 @@ The script prints the CMFB nets' couplings to outp / outn after `make layout`'s 
 | other chains | Cf's quads 0.86-0.93 fF, bit 1's pairs 0.50 fF outside (unchanged) | same |
 | trim bits by charge on the extraction | side p 1.22, 2.33, 4.38, 8.71, 17.20 LSB; side n 1.17, 2.33, 4.34, 8.70, 17.17; steps 0.069-0.153 % (before 0.097-0.174) | charge on the extracted array (a scratch script, not committed), 08:02 |
 | stage-3 bench on the extraction, tt / ss_cold / ff_hot | 31 steps 0.077-0.147 / 0.080-0.145 / 0.074-0.150 % (before 0.104-0.175 / 0.106-0.171 / 0.103-0.180; row 0-0.19 %); mean 0.1362 / 0.1350 / 0.1376 % (before 0.1353 / 0.1341 / 0.1366); g_l0 -0.180 / -0.151 / -0.200 %, g_l96 -0.184 / -0.152 / -0.206 %; spec: area and both rows met at three corners, the run ends SIGNOFF FAIL only on the stale pending row ('nothing fails under the pending row stage3:spec:stage3_trim_lsb') | `signoff run signoff/stage3.toml -j 2 --out build/so3`, 08:02-08:22 (1,029 s of benches) |
-| whole PGA on the new extraction (the T's nodes reached as INNER3 qa, qb), settle, tt | settling 0.0130 %, memory 0.0004 %, hold 1.08 ns (fifth cut 0.0131 / 0.0003 / 1.08) | `signoff sim signoff/hacstep.toml settle --corner tt -j 1 --out build/settle_tt2`, 08:23-08:29 |
+| whole PGA on the new extraction (the T's nodes reached as INNER3 qa, qb), settle, tt | settling 0.0130 % (of the 1.0 V full-scale output step, as everywhere here), memory 0.0004 %, hold 1.08 ns (fifth cut 0.0131 / 0.0003 / 1.08) | `signoff sim signoff/hacstep.toml settle --corner tt -j 1 --out build/settle_tt2`, 08:23-08:29 |
 
 ## Fifth cut: the design review's repairs (issue 12, findings 5 and 6; 2026-12-24)
 Branch i12-layout, layout/stage3.py 1,539 lines before, 1,697 after (more drawn: rows, ring, rails, reports; nothing searched).

@@ -34,7 +34,9 @@ sampling, constant feedback factor.
 - **Output short and OTA reset**: the short (stage 1 20 µm, stages 2 and 3 2 µm) and the OTA's
   10 µm reset TG together clear the differential state of the OTA and its Miller caps in ps. Before
   the reset was added the output short alone left about 0.47 of the previous sample on stage 3's
-  output, and the settling error at ff_hot was 0.060 % (docs/failures.md).
+  output, and the settling error at ff_hot was 0.060 % (docs/failures.md). Settling errors in these
+  notes are settle.error_pct: a percentage of the full-scale output step, 1.0 V differential, not
+  of the final value (the README's Results).
 
 Phases: stages 1 and 3 get ps = p1, pse = p1e, pa = p2, pae = p2e; stage 2 gets ps = p2, pse = p2e,
 pa = p1, pae = p1e. `pae` is a port but is not used inside a stage. The CMFB gets pa = the stage's
