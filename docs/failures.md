@@ -101,7 +101,8 @@ command, corner and date; runs in build/ are not committed.
 - What failed: row settling, 0.060 % at ff_hot against 0.05 (run A, 2026-12-22; settling figures
   here are percentages of the 1.0 V differential full-scale output step, as the README's Results
   define them); the review of the landed work (issue 6) found the error of both signs the same way
-  and growing stage by stage, and stage 3's output holding about 0.47 of the previous sample while it sampled.
+  and growing stage by stage, and stage 3's output holding about 0.47 of the previous sample while
+  it sampled.
 - Cause: the 2 um output short of each stage did not reset the OTA: the first-stage outputs o1a/o1b
   and the Miller caps kept the previous sample's differential state through the sampling phase, so
   each amplify phase started from the previous sample instead of from zero (the earlier entry "The

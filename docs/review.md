@@ -1,7 +1,7 @@
 # Review table
 
 Every finding of the design review of the plan (DR-1 to DR-21), every case of the second review
-of the plan and the findings of issue 12's review of what landed, with the test or run that answers it and its latest result. A result names the run
+of the plan, the findings of issue 12's review of what landed and issue 17's point on the settling figure, with the test or run that answers it and its latest result. A result names the run
 that made it: "CI" is `bash .ci/run` on a clean clone of 4b14a40 (make test: `signoff run signoff/stage3.toml`,
 then `signoff run signoff/hacstep.toml`), 2026-12-24 00:31-02:06 UTC, as the README's results name; other runs
 are named by their command, corner and time.

@@ -74,8 +74,8 @@ Files: `cells/hacstep_bias.sp`, `cells/hacstep_ota.sp`, `cells/hacstep_cmfb.sp` 
   and 67.5 µV, but the settling error at ss_cold rose from 0.0246 % (550 fF) to 0.0412 % (here and
   in the runs below, a percentage of the 1.0 V differential full-scale output step, as the
   README's Results define it); 576 fF reads 0.0317 %: the input's sampling τ, (2.5 kΩ + 0.42 kΩ)
-  × C, is in the 5 MS/s run and not in the stretched reference. 576 fF is the smallest step that brings the whole sum at ff under the
-  issue's 130 µV (550 fF: 130.4 µV at ff_hot in CI). Every unit is a separate
+  × C, is in the 5 MS/s run and not in the stretched reference. 576 fF is the smallest step that
+  brings the whole sum at ff under the issue's 130 µV (550 fF: 130.4 µV at ff_hot in CI). Every unit is a separate
   instance. The three enable groups use `hacstep_grp` (ph = ps, othb = pab). The OTA is the shared cell at s = 2, on a continuation line (`+ s=2`), so
   the instance line still ends in `hacstep_ota` for pgadeck's parser. Switches are 1.5× the first
   cut's; the wire-load estimates stay in the cell (stage 1 is not drawn). Power at tt: see the
